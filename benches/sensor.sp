@@ -1,5 +1,6 @@
 rect_core sensors over input current
 .include netlists/rect_core.sp
+.include netlists/core_support.sp
 
 vsup vdd 0 {vdd}
 ibn vdd ibn 1u
@@ -9,14 +10,15 @@ vpdb pdb 0 {vdd}
 vx x 0 {vret}
 vg g 0 {vret}
 vout iout 0 {vload}
-xcore vdd 0 g x iout ibn ibp pd pdb yp yp yn yn rect_core
+xcore vdd 0 g x iout ibn ibp vcn vcp xt xb yp yp yn yn rect_core
+xsupport vdd 0 ibn ibp vcn vcp xt xb yp yp yn yn pd pdb core_support
 
 * test currents: out of sensor_p's input, into sensor_n's input
-isp xcore.xt 0 dc 0
-isn vdd xcore.xb dc 0
+isp xt 0 dc 0
+isn vdd xb dc 0
 
 .control
-save i(vout) v(xcore.xt) v(xcore.xb) v(yp) v(yn) v(vdd)
+save i(vout) v(xt) v(xb) v(yp) v(yn) v(vdd)
 
 * SENSOR_N
 dc isn 0 1.5u 0.05u
@@ -25,8 +27,8 @@ let step = iout[1,30] - iout[0]
 let ratio = step / (10 * 0.05u * (vector(30) + 1))
 let ratio_mid = ratio[9]
 let sn_ratio_err_pct = 100 * vecmax(abs(ratio / ratio_mid - 1))
-let sn_hold_v = mean(v(xcore.xb))
-let sn_follower_vds_v = vecmin(v(yn) - v(xcore.xb))
+let sn_hold_v = mean(v(xb))
+let sn_follower_vds_v = vecmin(v(yn) - v(xb))
 let sn_source_headroom_v = vecmin(v(vdd) - v(yn))
 print ratio_mid sn_ratio_err_pct sn_hold_v sn_follower_vds_v sn_source_headroom_v
 let sn_ratio = ratio
@@ -40,8 +42,8 @@ let ratio = step / (10 * 0.05u * (vector(30) + 1))
 let mirror = ratio / dc1.sn_ratio
 let mirror_mid = mirror[9]
 let sp_ratio_err_pct = 100 * vecmax(abs(mirror / mirror_mid - 1))
-let sp_hold_v = mean(v(vdd) - v(xcore.xt))
-let sp_follower_vds_v = vecmin(v(xcore.xt) - v(yp))
+let sp_hold_v = mean(v(vdd) - v(xt))
+let sp_follower_vds_v = vecmin(v(xt) - v(yp))
 let sp_sink_headroom_v = vecmin(v(yp))
 print mirror_mid sp_ratio_err_pct sp_hold_v sp_follower_vds_v sp_sink_headroom_v
 .endc

@@ -3,7 +3,9 @@
 .include netlists/bias.sp
 .include netlists/dda.sp
 .include netlists/rect_core.sp
+.include netlists/core_support.sp
 .include netlists/rret.sp
+.include netlists/wires/acarect.sp
 .include netlists/wires/bias.sp
 .include netlists/wires/dda.sp
 .include netlists/wires/rect_core.sp

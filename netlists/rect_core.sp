@@ -1,4 +1,4 @@
-.subckt rect_core VDD VSS G X IOUT ibn ibp pd pdb yp_drv yp_gate yn_drv yn_gate
+.subckt rect_core VDD VSS G X IOUT ibn ibp vcn vcp xt xb yp_drv yp_gate yn_drv yn_gate
 
 * FOLLOWERS
 * NF: W/L 0.8. At Vid = 0 the loop holds NF and PF at equal subthreshold currents, whose sum the
@@ -89,7 +89,7 @@ XR7 r1 ibp VDD VDD sky130_fd_pr__pfet_01v8 w=1.71 l=16 ad=0.5 as=0.5 pd=4 ps=4 n
 XR8 r1 ibp VDD VDD sky130_fd_pr__pfet_01v8 w=1.71 l=16 ad=0.5 as=0.5 pd=4 ps=4 nrd=0.17 nrs=0.17
 XR9 r1 ibp VDD VDD sky130_fd_pr__pfet_01v8 w=1.71 l=16 ad=0.5 as=0.5 pd=4 ps=4 nrd=0.17 nrs=0.17
 XR10 r1 ibp VDD VDD sky130_fd_pr__pfet_01v8 w=1.71 l=16 ad=0.5 as=0.5 pd=4 ps=4 nrd=0.17 nrs=0.17
-XR1C IOUT vcp r1 VDD sky130_fd_pr__pfet_01v8 w=9.7 l=2 nf=2 ad=1.41 as=2.81 pd=10.9 ps=21.8 nrd=0.03 nrs=0.03
+XR1C o1 vcp r1 VDD sky130_fd_pr__pfet_01v8 w=9.7 l=2 nf=2 ad=1.41 as=2.81 pd=10.9 ps=21.8 nrd=0.03 nrs=0.03
 
 * BIAS LINES
 * nb: 1 uA from bias, 5x the Ib_p unit
@@ -101,18 +101,4 @@ XPD2 ibp ibp VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=
 XPD3 ibp ibp VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.15 nrs=0.15
 XPD4 ibp ibp VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.15 nrs=0.15
 XPD5 ibp ibp VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.15 nrs=0.15
-* vcn: strong-inversion diode, about 0.2 V above the cascodes' Vgs
-XPCN vcn ibp VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.15 nrs=0.15
-XNCN vcn vcn VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42 nrd=0.7 nrs=0.7
-* vcp: the same for the PMOS cascodes
-XNCP vcp ibn VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.15 nrs=0.15
-XPCP vcp vcp VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42 nrd=0.7 nrs=0.7
-
-* POWER-DOWN CLAMPS
-XCL1 ibn pd VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.15 as=0.15 pd=1.58 ps=1.58 nrd=0.6 nrs=0.6
-XCL2 vcn pd VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.15 as=0.15 pd=1.58 ps=1.58 nrd=0.6 nrs=0.6
-XCL3 yn_gate pd VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.15 as=0.15 pd=1.58 ps=1.58 nrd=0.6 nrs=0.6
-XCL4 ibp pdb VDD VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.5 ad=0.15 as=0.15 pd=1.58 ps=1.58 nrd=0.6 nrs=0.6
-XCL5 vcp pdb VDD VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.5 ad=0.15 as=0.15 pd=1.58 ps=1.58 nrd=0.6 nrs=0.6
-XCL6 yp_gate pdb VDD VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.5 ad=0.15 as=0.15 pd=1.58 ps=1.58 nrd=0.6 nrs=0.6
 .ends rect_core

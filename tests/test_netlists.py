@@ -5,7 +5,7 @@ import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
 NETLISTS = ROOT / "netlists"
-BLOCKS = ["acarect", "bias", "dda", "rect_core", "rret"]
+BLOCKS = ["acarect", "bias", "core_support", "dda", "rect_core", "rret"]
 KIT_MOS = re.compile(r"sky130_fd_pr__[np]fet_01v8(_lvt)?$")
 
 
@@ -71,7 +71,8 @@ def test_wire_loads_reach_internal_nets(wires):
 
 
 def test_resolve_refuses_ports_and_unknown_nets():
-    assert resolve("xdut.xcore.xb")
+    assert resolve("xdut.xcore.o1")
+    assert resolve("xdut.xb")
     assert not resolve("xdut.iout")
     assert not resolve("xdut.xcore.nowhere")
     assert not resolve("xdut.xnone.x")
