@@ -1,7 +1,8 @@
 PYTHON ?= python3
+PYTHON_EXE ?= /opt/eda/bin/python3
 CONFIG := signoff/acarect.toml
 
-.PHONY: typical test unit signoff datasheet cases tables clean
+.PHONY: typical test unit signoff datasheet cases tables layout layout-plot clean
 
 typical:
 	mkdir -p doc
@@ -13,7 +14,7 @@ test: unit signoff
 unit:
 	$(PYTHON) -m pytest -q tests
 
-signoff:
+signoff: layout
 	@echo "open items (signoff/pending):"
 	@cat signoff/pending
 	signoff run $(CONFIG)
@@ -33,6 +34,14 @@ cases:
 
 tables:
 	$(PYTHON) python/acarect/gmid.py build
+
+layout:
+	mkdir -p build/gds
+	$(PYTHON) layout/rect_core.py build/gds/rect_core.gds
+
+# KLayout's Python module lives in its own interpreter
+layout-plot: layout
+	$(PYTHON_EXE) python/acarect/layout_plot.py build/gds/rect_core.gds doc/rect_core_layout.png
 
 clean:
 	rm -rf build

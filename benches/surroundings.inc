@@ -8,7 +8,6 @@
 .include netlists/wires/acarect.sp
 .include netlists/wires/bias.sp
 .include netlists/wires/dda.sp
-.include netlists/wires/rect_core.sp
 .include netlists/wires/rret.sp
 xdut vdd 0 inp inn vret iref pd iout acarect
 

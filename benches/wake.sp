@@ -3,12 +3,12 @@ acarect wake-up and supply current
 
 vsup vdd 0 {vdd}
 vcm cm 0 {vcm}
-vid vid 0 pwl(0 0.1 70u 0.1 70.1u 0)
-vpd pd_src 0 pwl(0 {vdd} 20u {vdd} 20.01u 0)
+vid vid 0 pwl(0 0.1 70u 0.1 70.1u 0 100u 0 100.1u -0.1)
+vpd pd_src 0 pwl(0 {vdd} 20u {vdd} 20.01u 0 100u 0 100.01u {vdd} 120u {vdd} 120.01u 0)
 
 .control
 save i(vload) i(vsup)
-tran 10n 100u
+tran 10n 170u
 
 * power-down, then +100 mV, then 0 mV
 meas tran isup_pd avg i(vsup) from=10u to=19u
@@ -28,6 +28,14 @@ meas tran wake_min_a min iout from=20.01u to=60u
 let wake_charge_pc = (iout_final - wake_q) * 40u * 1e12
 let wake_min_na = wake_min_a * 1e9
 print wake_charge_pc wake_min_na
+
+* the same from the second release, at -100 mV
+meas tran iout_final_neg avg iout from=159u to=160u
+meas tran wake_q_neg avg iout from=120.01u to=160u
+meas tran wake_min_neg_a min iout from=120.01u to=160u
+let wake_charge_neg_pc = (iout_final_neg - wake_q_neg) * 40u * 1e12
+let wake_min_na = wake_min_neg_a * 1e9
+print wake_charge_neg_pc wake_min_na
 
 set wr_singlescale
 set wr_vecnames

@@ -26,5 +26,5 @@ XCL8 xt pdb VDD VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.5 ad=0.15 as=0.15 pd=1.58 
 * Each is off by 0.3 V or more in operation and conducts only while its sensor's input is far
 * from the hold voltage, as after power-down release, when the loop node slews on Ib_p or Ib_n alone.
 XBP VSS xt yp_drv VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ LVT: pulls yp to about xt + 0.45 V
-XBN VDD xb yn_drv VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XBN VDD xb yn_drv VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ LVT: pulls yn to about xb - 0.4 V
 .ends core_support

@@ -47,14 +47,14 @@ XMtcb2 sb2 nbnc tb2 VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 m=4 ad=1.16 as=1.16 pd
 XMtb2 tb2 ibn VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=8 nf=4 ad=4.64 as=4.64 pd=18.32 ps=26.32
 
 * FOLDED CASCODE
-XMf1 f1 nbf VDD VDD sky130_fd_pr__pfet_01v8 w=36 l=14 nf=9 ad=10.44 as=10.44 pd=42.32 ps=42.32 $ 9 uA, gm/ID 6 at L=8, tt table: 0.42 uA/um scaled to L=14, W*L 504
-XMf2 f2 nbf VDD VDD sky130_fd_pr__pfet_01v8 w=36 l=14 nf=9 ad=10.44 as=10.44 pd=42.32 ps=42.32
-XMc1 d1 nbpc f1 VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 1 uA, gm/ID 16 at L=1, tt table: 0.10 uA/um
-XMc2 o1 nbpc f2 VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMlc1 d1 nbnc s1 VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ same density as the tail cascodes
-XMlc2 o1 nbnc s2 VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMl1 s1 d1 VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=8 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ gm/ID 14.5 at L=8, tt table: 0.23 uA/um, low gm against offset
-XMl2 s2 d1 VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=8 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XMf1 f1 nbf VDD VDD sky130_fd_pr__pfet_01v8 w=48 l=14 nf=12 ad=13.92 as=13.92 pd=55.76 ps=55.76 $ 12 uA, gm/ID 6 at L=8, tt table: 0.42 uA/um scaled to L=14, W*L 672; 4 uA left for each cascode branch sets G's slew at 1 V/us
+XMf2 f2 nbf VDD VDD sky130_fd_pr__pfet_01v8 w=48 l=14 nf=12 ad=13.92 as=13.92 pd=55.76 ps=55.76
+XMc1 d1 nbpc f1 VDD sky130_fd_pr__pfet_01v8_lvt w=32 l=2 nf=4 ad=9.28 as=9.28 pd=37.16 ps=45.16 $ 4 uA, gm/ID 14 at L=2, tt table: 0.12 uA/um; L=2 cuts the power-down leakage into the d1 and o1 clamps to 86 nA at ff_hot from 141 nA at L=1
+XMc2 o1 nbpc f2 VDD sky130_fd_pr__pfet_01v8_lvt w=32 l=2 nf=4 ad=9.28 as=9.28 pd=37.16 ps=45.16
+XMlc1 d1 nbnc s1 VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 m=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ same density as the tail cascodes
+XMlc2 o1 nbnc s2 VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 m=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMl1 s1 d1 VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=8 nf=4 ad=5.8 as=5.8 pd=22.32 ps=30.32 $ gm/ID 14.5 at L=8, tt table: 0.23 uA/um, low gm against offset; d1 stays near o1, whose level XMd sets
+XMl2 s2 d1 VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=8 nf=4 ad=5.8 as=5.8 pd=22.32 ps=30.32
 
 * SECOND STAGE
 XMd G o1 VSS VSS sky130_fd_pr__nfet_01v8 w=24 l=1 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ 6 uA, gm/ID 21 at L=1, tt table: 0.30 uA/um, saturated down to G = 0.08 V

@@ -8,14 +8,14 @@
 XNF xt G X X sky130_fd_pr__nfet_01v8_lvt w=2 l=2.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.15 nrs=0.15
 * PF: W/L 100, half the first cut, for the same overlap reason; 0.91 uA at ss_cold is 9 nA/um, which
 * needs Vsg 0.57 V (L=1 ss_cold table), which keeps G above its low margin (0.14 V worst)
-XPF xb G X X sky130_fd_pr__pfet_01v8_lvt w=100 l=1 nf=5 ad=14.5 as=17.4 pd=110.8 ps=133 nrd=0.003 nrs=0.003
+XPF xb G X X sky130_fd_pr__pfet_01v8_lvt w=100 l=1 nf=5 ad=17.4 as=17.4 pd=121.74 ps=121.74 nrd=0.003 nrs=0.003
 
 * SENSOR_P
 * shunt and 1:1 copy: W*L = 288 um^2 each, so the copy error on Ib_p, times ten at IOUT, stays a small
 * part of the pedestal spread; gm/ID 15..12 at 0.5..1.4 uA (L=8 tt table at the same W/L).
 * W*L 512 slowed wake-up to 18 us at ss_cold and W*L 128 left sensor_n's loop 40 deg at tt;
 * this is the compromise (wake 15 us at ss_cold)
-XP3 p3 yp_gate VDD VDD sky130_fd_pr__pfet_01v8 w=24 l=12 nf=3 ad=4.64 as=4.64 pd=26.5 ps=26.5 nrd=0.012 nrs=0.012
+XP3 p3 yp_gate VDD VDD sky130_fd_pr__pfet_01v8 w=24 l=12 nf=3 ad=6.96 as=6.96 pd=49.74 ps=49.74 nrd=0.012 nrs=0.012
 XP3C xt vcp p3 VDD sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0.04 nrs=0.04
 * follower: 5x lower density than the cascode, so the cascode keeps about 0.1 V
 XP1 yp_drv vcp xt VDD sky130_fd_pr__pfet_01v8 w=20 l=1 nf=2 ad=2.9 as=5.8 pd=20.6 ps=41.2 nrd=0.015 nrs=0.015
@@ -28,7 +28,7 @@ XNBP1S nbp1s ibn VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=20 ad=1.45 as=1.45 pd=10.
 XNBP1C yp_drv vcn nbp1 VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 nrd=0.06 nrs=0.06
 
 * 1:1 MIRROR INTO SENSOR_N
-XP4 p4 yp_gate VDD VDD sky130_fd_pr__pfet_01v8 w=24 l=12 nf=3 ad=4.64 as=4.64 pd=26.5 ps=26.5 nrd=0.012 nrs=0.012
+XP4 p4 yp_gate VDD VDD sky130_fd_pr__pfet_01v8 w=24 l=12 nf=3 ad=6.96 as=6.96 pd=49.74 ps=49.74 nrd=0.012 nrs=0.012
 XP4C xb vcp p4 VDD sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0.04 nrs=0.04
 * Ib_p removal at sensor_n's input, same units and drain voltage as the sink above
 XNBP2 xb ibn nbp2s VSS sky130_fd_pr__nfet_01v8 w=5 l=20 ad=1.45 as=1.45 pd=10.58 ps=10.58 nrd=0.06 nrs=0.06
@@ -75,21 +75,22 @@ XO9C IOUT vcn o1 VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=
 XO10C IOUT vcn o1 VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.07 nrs=0.07
 
 * PEDESTAL REMOVAL
-* ten Ib_n units at W 1.71 against 2: narrow-width effect makes that 6 % less current, about 65 nA
-* short of 10*Ib_n at tt. With the followers' overlap the pedestal is 59..94 nA over the corners, the
-* most that stays under 100 nA at ff_hot, so that the mismatch spread (sigma 27 nA at tt, 33 nA at
-* ss_cold, of which the 1:1 mirror and the 1:10 ratio give 17 and 19 nA) rarely reaches zero
-XR1 r1 ibp VDD VDD sky130_fd_pr__pfet_01v8 w=1.71 l=16 ad=0.5 as=0.5 pd=4 ps=4 nrd=0.17 nrs=0.17
-XR2 r1 ibp VDD VDD sky130_fd_pr__pfet_01v8 w=1.71 l=16 ad=0.5 as=0.5 pd=4 ps=4 nrd=0.17 nrs=0.17
-XR3 r1 ibp VDD VDD sky130_fd_pr__pfet_01v8 w=1.71 l=16 ad=0.5 as=0.5 pd=4 ps=4 nrd=0.17 nrs=0.17
-XR4 r1 ibp VDD VDD sky130_fd_pr__pfet_01v8 w=1.71 l=16 ad=0.5 as=0.5 pd=4 ps=4 nrd=0.17 nrs=0.17
-XR5 r1 ibp VDD VDD sky130_fd_pr__pfet_01v8 w=1.71 l=16 ad=0.5 as=0.5 pd=4 ps=4 nrd=0.17 nrs=0.17
-XR6 r1 ibp VDD VDD sky130_fd_pr__pfet_01v8 w=1.71 l=16 ad=0.5 as=0.5 pd=4 ps=4 nrd=0.17 nrs=0.17
-XR7 r1 ibp VDD VDD sky130_fd_pr__pfet_01v8 w=1.71 l=16 ad=0.5 as=0.5 pd=4 ps=4 nrd=0.17 nrs=0.17
-XR8 r1 ibp VDD VDD sky130_fd_pr__pfet_01v8 w=1.71 l=16 ad=0.5 as=0.5 pd=4 ps=4 nrd=0.17 nrs=0.17
-XR9 r1 ibp VDD VDD sky130_fd_pr__pfet_01v8 w=1.71 l=16 ad=0.5 as=0.5 pd=4 ps=4 nrd=0.17 nrs=0.17
-XR10 r1 ibp VDD VDD sky130_fd_pr__pfet_01v8 w=1.71 l=16 ad=0.5 as=0.5 pd=4 ps=4 nrd=0.17 nrs=0.17
-XR1C o1 vcp r1 VDD sky130_fd_pr__pfet_01v8 w=9.7 l=2 nf=2 ad=1.41 as=2.81 pd=10.9 ps=21.8 nrd=0.03 nrs=0.03
+* ten Ib_n units at W 1.735 against 2: narrow-width effect makes that about 5 % less current. With the
+* followers' overlap the pedestal is about 62..97 nA over the corners, the most that stays under 100 nA
+* at ff_hot, so that the mismatch spread rarely reaches zero. The removal enters o1, below the output
+* cascodes: while the mirror units sink less than the removal (wake-up), o1 rises and the removal
+* saturates out instead of sourcing from IOUT
+XR1 r1 ibp VDD VDD sky130_fd_pr__pfet_01v8 w=1.735 l=16 ad=0.503 as=0.503 pd=4.05 ps=4.05 nrd=0.17 nrs=0.17
+XR2 r1 ibp VDD VDD sky130_fd_pr__pfet_01v8 w=1.735 l=16 ad=0.503 as=0.503 pd=4.05 ps=4.05 nrd=0.17 nrs=0.17
+XR3 r1 ibp VDD VDD sky130_fd_pr__pfet_01v8 w=1.735 l=16 ad=0.503 as=0.503 pd=4.05 ps=4.05 nrd=0.17 nrs=0.17
+XR4 r1 ibp VDD VDD sky130_fd_pr__pfet_01v8 w=1.735 l=16 ad=0.503 as=0.503 pd=4.05 ps=4.05 nrd=0.17 nrs=0.17
+XR5 r1 ibp VDD VDD sky130_fd_pr__pfet_01v8 w=1.735 l=16 ad=0.503 as=0.503 pd=4.05 ps=4.05 nrd=0.17 nrs=0.17
+XR6 r1 ibp VDD VDD sky130_fd_pr__pfet_01v8 w=1.735 l=16 ad=0.503 as=0.503 pd=4.05 ps=4.05 nrd=0.17 nrs=0.17
+XR7 r1 ibp VDD VDD sky130_fd_pr__pfet_01v8 w=1.735 l=16 ad=0.503 as=0.503 pd=4.05 ps=4.05 nrd=0.17 nrs=0.17
+XR8 r1 ibp VDD VDD sky130_fd_pr__pfet_01v8 w=1.735 l=16 ad=0.503 as=0.503 pd=4.05 ps=4.05 nrd=0.17 nrs=0.17
+XR9 r1 ibp VDD VDD sky130_fd_pr__pfet_01v8 w=1.735 l=16 ad=0.503 as=0.503 pd=4.05 ps=4.05 nrd=0.17 nrs=0.17
+XR10 r1 ibp VDD VDD sky130_fd_pr__pfet_01v8 w=1.735 l=16 ad=0.503 as=0.503 pd=4.05 ps=4.05 nrd=0.17 nrs=0.17
+XR1C o1 vcp r1 VDD sky130_fd_pr__pfet_01v8 w=9.7 l=2 nf=2 ad=1.41 as=2.81 pd=10.28 ps=20.56 nrd=0.03 nrs=0.03
 
 * BIAS LINES
 * nb: 1 uA from bias, 5x the Ib_p unit
