@@ -44,25 +44,40 @@ XR8 r7 vret 0 sky130_fd_pr__res_high_po w=1.41 l=53.07
 set num_threads=1
 
 * OPERATING POINT
-op
-let dda_g_v = v(g)
-let dda_idd_ua = 1e6*i(vidd)
-let dda_vos_mv = 1e3*((v(x) - v(vret)) - (v(inp) - v(inn)))
-echo "dda_g_v = $&dda_g_v"
-echo "dda_idd_ua = $&dda_idd_ua"
-echo "dda_vos_mv = $&dda_vos_mv"
+* Newton from scratch does not converge here and gmin stepping does. Should it fail, ngspice falls
+* back to a transient from rest, which optran makes 100 us so that it still ends at the equilibrium.
+* keepopinfo keeps each AC analysis's point as a plot beside it, where the checks below read it.
+optran 1 1 1 100n 100u 0
+option keepopinfo
 
-* VOLTAGE INJECTION
-alter @vprobe[acmag] = 1
-ac dec 20 0.01 1e9
-let tv = -v(gout)/v(g)
-let beta = v(x)/v(g)
-set voltplot = $curplot
+* LOOP GAIN: series voltage injection, then shunt current injection
+foreach voltage_mag 1 0
+  let current_mag = 1 - $voltage_mag
+  alter @vprobe[acmag] = $voltage_mag
+  alter @iprobe[acmag] = $&current_mag
+  ac dec 20 0.01 1e9
+  set ac_run = $curplot
 
-* CURRENT INJECTION
-alter @vprobe[acmag] = 0
-alter @iprobe[acmag] = 1
-ac dec 20 0.01 1e9
+  * the operating point this AC run linearised
+  setplot previous
+  let dda_g_v = v(g)
+  let dda_idd_ua = 1e6*i(vidd)
+  let dda_vos_mv = 1e3*((v(x) - v(vret)) - (v(inp) - v(inn)))
+  let dda_follower_pct = 100*(i(vnd)/i(vret) - 1)
+  echo "dda_g_v = $&dda_g_v"
+  echo "dda_idd_ua = $&dda_idd_ua"
+  echo "dda_vos_mv = $&dda_vos_mv"
+  echo "dda_follower_pct = $&dda_follower_pct"
+  setplot $ac_run
+
+  if $voltage_mag = 1
+    let tv = -v(gout)/v(g)
+    let beta = v(x)/v(g)
+    set voltplot = $curplot
+  end
+end
+
+* TIAN'S COMBINATION
 let iab = -i(vprobe)
 let ti = (1 - iab)/iab
 let tv = {$voltplot}.tv

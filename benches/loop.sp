@@ -2,17 +2,19 @@ acarect loop gains by Tian's method
 .include netlists/bias.sp
 .include netlists/dda.sp
 .include netlists/rect_core.sp
+.include netlists/core_support.sp
 .include netlists/rret.sp
+.include netlists/wires/acarect.sp
 .include netlists/wires/bias.sp
 .include netlists/wires/dda.sp
-.include netlists/wires/rect_core.sp
 .include netlists/wires/rret.sp
 
 * acarect with its three loops opened: G, and each sensor's loop-break pair
 .subckt acarect_loop VDD VSS INP INN VRET IREF PD IOUT
 xbias VDD VSS IREF PD pd_buf pdb ib_dda_n ib_dda_p ib_core_n ib_core_p bias
 xdda VDD VSS INP INN X VRET g_drv pd_buf pdb ib_dda_n ib_dda_p dda
-xcore VDD VSS G X IOUT ib_core_n ib_core_p pd_buf pdb yp_drv yp yn_drv yn rect_core
+xcore VDD VSS G X IOUT ib_core_n ib_core_p vcn vcp xt xb yp_drv yp yn_drv yn rect_core
+xsupport VDD VSS ib_core_n ib_core_p vcn vcp xt xb yp_drv yp yn_drv yn pd_buf pdb core_support
 xrret X VRET VSS rret
 .ends acarect_loop
 xdut vdd 0 inp inn vret iref pd iout acarect_loop
@@ -42,77 +44,88 @@ cload iout 0 10p
 rpd pd 0 1k
 
 .control
-save xdut.g_drv xdut.yp_drv xdut.yn_drv i(vpg) i(vpp) i(vpn)
+save xdut.g_drv xdut.yp_drv xdut.yn_drv i(vpg) i(vpp) i(vpn) xdut.x vret inp inn i(vret)
 set wr_singlescale
 set wr_vecnames
 
-* MAIN LOOP at +50 mV and -50 mV
-let k = 0
-foreach level 0.05 -0.05
-  alter vid dc = $level
-  alter @vpg[acmag] = 1
-  alter @ipg[acmag] = 0
-  ac dec 20 10 1g
-  let v_inj_v = v(xdut.g_drv)
-  let v_inj_i = i(vpg)
-  set voltage_run = $curplot
-  alter @vpg[acmag] = 0
-  alter @ipg[acmag] = 1
-  ac dec 20 10 1g
-  let i_inj_v = v(xdut.g_drv)
-  let i_inj_i = i(vpg)
-  let v_inj_v = {$voltage_run}.v_inj_v
-  let v_inj_i = {$voltage_run}.v_inj_i
-  set index = "$&k"
-  wrdata loop_main_{$index}.dat v_inj_v v_inj_i i_inj_v i_inj_i
-  let k = k + 1
-end
-alter @ipg[acmag] = 0
+* OPERATING POINT
+* Newton from scratch does not converge on the whole circuit, and gmin stepping not always. Where
+* both fail, ngspice falls back to a transient from rest, which optran makes 100 us, five times the
+* slowest start-up, so that it still ends at the equilibrium. keepopinfo keeps each AC analysis's
+* point as a plot beside it, where the checks below read it.
+optran 1 1 1 100n 100u 0
+option keepopinfo
 
-* SENSOR_P at 5, 50 and 100 % of full scale
-let k = 0
-foreach level 0.005 0.05 0.1
-  alter vid dc = $level
-  alter @vpp[acmag] = 1
-  alter @ipp[acmag] = 0
-  ac dec 20 10 1g
-  let v_inj_v = v(xdut.yp_drv)
-  let v_inj_i = i(vpp)
-  set voltage_run = $curplot
-  alter @vpp[acmag] = 0
-  alter @ipp[acmag] = 1
-  ac dec 20 10 1g
-  let i_inj_v = v(xdut.yp_drv)
-  let i_inj_i = i(vpp)
-  let v_inj_v = {$voltage_run}.v_inj_v
-  let v_inj_i = {$voltage_run}.v_inj_i
-  set index = "$&k"
-  wrdata loop_sensor_p_{$index}.dat v_inj_v v_inj_i i_inj_v i_inj_i
-  let k = k + 1
-end
-alter @ipp[acmag] = 0
+* LOOPS: main at 50, 100 and 5 % of full scale, each polarity; each sensor at 5, 50 and 100 %
+let section = 0
+foreach probe g p n
+  if section = 0
+    set drive = g_drv
+    set name = main
+    set levels = ( 0.05 -0.05 0.1 -0.1 0.005 -0.005 )
+  end
+  if section = 1
+    set drive = yp_drv
+    set name = sensor_p
+    set levels = ( 0.005 0.05 0.1 )
+  end
+  if section = 2
+    set drive = yn_drv
+    set name = sensor_n
+    set levels = ( -0.005 -0.05 -0.1 )
+  end
 
-* SENSOR_N at 5, 50 and 100 % of full scale
-let k = 0
-foreach level -0.005 -0.05 -0.1
-  alter vid dc = $level
-  alter @vpn[acmag] = 1
-  alter @ipn[acmag] = 0
-  ac dec 20 10 1g
-  let v_inj_v = v(xdut.yn_drv)
-  let v_inj_i = i(vpn)
-  set voltage_run = $curplot
-  alter @vpn[acmag] = 0
-  alter @ipn[acmag] = 1
-  ac dec 20 10 1g
-  let i_inj_v = v(xdut.yn_drv)
-  let i_inj_i = i(vpn)
-  let v_inj_v = {$voltage_run}.v_inj_v
-  let v_inj_i = {$voltage_run}.v_inj_i
-  set index = "$&k"
-  wrdata loop_sensor_n_{$index}.dat v_inj_v v_inj_i i_inj_v i_inj_i
-  let k = k + 1
+  let k = 0
+  foreach level $levels
+    alter vid dc = $level
+    foreach voltage_mag 1 0
+      let current_mag = 1 - $voltage_mag
+      alter @vp{$probe}[acmag] = $voltage_mag
+      alter @ip{$probe}[acmag] = $&current_mag
+      ac dec 20 10 1g
+      set ac_run = $curplot
+
+      * the operating point this AC run linearised
+      setplot previous
+      let error_mv = 1e3*(v(xdut.x) - v(vret) - v(inp) + v(inn))
+      let resistor = i(vret)
+      let nf = abs(@m.xdut.xcore.xnf.msky130_fd_pr__nfet_01v8_lvt[id])
+      let pf = abs(@m.xdut.xcore.xpf.msky130_fd_pr__pfet_01v8_lvt[id])
+      let follower = nf
+      if resistor < 0
+        let follower = pf
+      end
+      let follower_pct = 100*(follower/abs(resistor) - 1)
+      let sensor_p_follower = abs(@m.xdut.xcore.xp1.msky130_fd_pr__pfet_01v8[id])
+      let sensor_p_sink = abs(@m.xdut.xcore.xnbp1.msky130_fd_pr__nfet_01v8[id])
+      let sensor_p_pct = 100*(sensor_p_follower/sensor_p_sink - 1)
+      let sensor_n_follower = abs(@m.xdut.xcore.xn1.msky130_fd_pr__nfet_01v8_lvt[id])
+      let sensor_n_source = abs(@m.xdut.xcore.xpbn1a.msky130_fd_pr__pfet_01v8[id])
+      let sensor_n_source = sensor_n_source + abs(@m.xdut.xcore.xpbn1c.msky130_fd_pr__pfet_01v8[id])
+      let sensor_n_pct = 100*(sensor_n_follower/sensor_n_source - 1)
+      echo "op_error_mv = $&error_mv"
+      echo "op_follower_pct = $&follower_pct"
+      echo "op_sensor_p_pct = $&sensor_p_pct"
+      echo "op_sensor_n_pct = $&sensor_n_pct"
+      setplot $ac_run
+
+      if $voltage_mag = 1
+        let v_inj_v = v(xdut.{$drive})
+        let v_inj_i = i(vp{$probe})
+        set voltage_run = $curplot
+      else
+        let i_inj_v = v(xdut.{$drive})
+        let i_inj_i = i(vp{$probe})
+        let v_inj_v = {$voltage_run}.v_inj_v
+        let v_inj_i = {$voltage_run}.v_inj_i
+        set index = "$&k"
+        wrdata loop_{$name}_{$index}.dat v_inj_v v_inj_i i_inj_v i_inj_i
+      end
+    end
+    let k = k + 1
+  end
+  alter @ip{$probe}[acmag] = 0
+  let section = section + 1
 end
-alter @ipn[acmag] = 0
 .endc
 .end

@@ -3,8 +3,12 @@ set -e
 measure="python3 python/acarect/measure.py loop"
 folder=${SIGNOFF_DIR:-.}
 
-$measure "$folder/loop_main_0.dat" --name main_pos
-$measure "$folder/loop_main_1.dat" --name main_neg
+# main loop at +50, -50, +100, -100, +5 and -5 mV, in the bench's order
+index=0
+for name in main_pos main_neg main_p100mv main_n100mv main_p5mv main_n5mv; do
+  $measure "$folder/loop_main_$index.dat" --name $name
+  index=$((index + 1))
+done
 
 # sensor loops at 5, 50 and 100 % of full scale, in that order
 for index in 0 1 2; do

@@ -18,13 +18,14 @@ XCL3 yn_gate pd VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.15 as=0.15 pd=1
 XCL4 ibp pdb VDD VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.5 ad=0.15 as=0.15 pd=1.58 ps=1.58 nrd=0.6 nrs=0.6
 XCL5 vcp pdb VDD VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.5 ad=0.15 as=0.15 pd=1.58 ps=1.58 nrd=0.6 nrs=0.6
 XCL6 yp_gate pdb VDD VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.5 ad=0.15 as=0.15 pd=1.58 ps=1.58 nrd=0.6 nrs=0.6
-* the sensor inputs too, so that the wake-up aids below are off in power-down
-XCL7 xb pd VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.15 as=0.15 pd=1.58 ps=1.58 nrd=0.6 nrs=0.6
-XCL8 xt pdb VDD VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.5 ad=0.15 as=0.15 pd=1.58 ps=1.58 nrd=0.6 nrs=0.6
 
 * WAKE-UP AIDS
 * Each is off by 0.3 V or more in operation and conducts only while its sensor's input is far
 * from the hold voltage, as after power-down release, when the loop node slews on Ib_p or Ib_n alone.
-XBP VSS xt yp_drv VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ LVT: pulls yp to about xt + 0.45 V
-XBN VDD xb yn_drv VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ LVT: pulls yn to about xb - 0.4 V
+* Switches in their drains turn them off in power-down, where the sensor inputs float; clamping
+* those inputs instead let PF draw current from VRET through the resistor.
+XBP bpd xt yp_drv VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ LVT: pulls yp to about xt + 0.45 V
+XBPS bpd pdb VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XBN bnd xb yn_drv VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ LVT: pulls yn to about xb - 0.4 V
+XBNS bnd pd VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 .ends core_support
