@@ -44,7 +44,7 @@ cload iout 0 10p
 rpd pd 0 1k
 
 .control
-save xdut.g_drv xdut.yp_drv xdut.yn_drv i(vpg) i(vpp) i(vpn) xdut.x vret inp inn i(vret)
+save xdut.g_drv xdut.yp_drv xdut.yn_drv i(vpg) i(vpp) i(vpn) xdut.x xdut.xt xdut.xb vret inp inn i(vret)
 set wr_singlescale
 set wr_vecnames
 
@@ -78,6 +78,15 @@ foreach probe g p n
   let k = 0
   foreach level $levels
     alter vid dc = $level
+
+    * A transient continued from the operating point stays put only at an equilibrium.
+    tran 100n 20u
+    let last = length(time) - 1
+    foreach node x xt xb yp_drv yn_drv g_drv
+      let drift = 1e3*abs(v(xdut.{$node})[last] - v(xdut.{$node})[0])
+      echo "op_drift_mv = $&drift"
+    end
+
     foreach voltage_mag 1 0
       let current_mag = 1 - $voltage_mag
       alter @vp{$probe}[acmag] = $voltage_mag
@@ -88,25 +97,11 @@ foreach probe g p n
       * the operating point this AC run linearised
       setplot previous
       let error_mv = 1e3*(v(xdut.x) - v(vret) - v(inp) + v(inn))
-      let resistor = i(vret)
-      let nf = abs(@m.xdut.xcore.xnf.msky130_fd_pr__nfet_01v8_lvt[id])
-      let pf = abs(@m.xdut.xcore.xpf.msky130_fd_pr__pfet_01v8_lvt[id])
-      let follower = nf
-      if resistor < 0
-        let follower = pf
-      end
-      let follower_pct = 100*(follower/abs(resistor) - 1)
-      let sensor_p_follower = abs(@m.xdut.xcore.xp1.msky130_fd_pr__pfet_01v8[id])
-      let sensor_p_sink = abs(@m.xdut.xcore.xnbp1.msky130_fd_pr__nfet_01v8[id])
-      let sensor_p_pct = 100*(sensor_p_follower/sensor_p_sink - 1)
-      let sensor_n_follower = abs(@m.xdut.xcore.xn1.msky130_fd_pr__nfet_01v8_lvt[id])
-      let sensor_n_source = abs(@m.xdut.xcore.xpbn1a.msky130_fd_pr__pfet_01v8[id])
-      let sensor_n_source = sensor_n_source + abs(@m.xdut.xcore.xpbn1c.msky130_fd_pr__pfet_01v8[id])
-      let sensor_n_pct = 100*(sensor_n_follower/sensor_n_source - 1)
+      let sensor_p_vsd = v(xdut.xt) - v(xdut.yp_drv)
+      let sensor_n_vds = v(xdut.yn_drv) - v(xdut.xb)
       echo "op_error_mv = $&error_mv"
-      echo "op_follower_pct = $&follower_pct"
-      echo "op_sensor_p_pct = $&sensor_p_pct"
-      echo "op_sensor_n_pct = $&sensor_n_pct"
+      echo "op_sensor_p_vsd_v = $&sensor_p_vsd"
+      echo "op_sensor_n_vds_v = $&sensor_n_vds"
       setplot $ac_run
 
       if $voltage_mag = 1
