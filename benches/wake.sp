@@ -7,14 +7,17 @@ vid vid 0 pwl(0 0.1 70u 0.1 70.1u 0 100u 0 100.1u -0.1)
 vpd pd_src 0 pwl(0 {vdd} 20u {vdd} 20.01u 0 100u 0 100.01u {vdd} 120u {vdd} 120.01u 0)
 
 .control
-save i(vload) i(vsup)
+save i(vload) i(vsup) i(vretm)
 tran 10n 170u
 
 * power-down, then +100 mV, then 0 mV
 meas tran isup_pd avg i(vsup) from=10u to=19u
 meas tran isup_fs avg i(vsup) from=60u to=69u
 meas tran isup_zero avg i(vsup) from=90u to=99u
+meas tran iret_pd avg i(vretm) from=10u to=19u
 let ipd_na = -isup_pd * 1e9
+let ipd_return_na = abs(iret_pd) * 1e9
+print ipd_return_na
 let idd_ua = -isup_fs * 1e6
 print ipd_na idd_ua
 let idd_ua = -isup_zero * 1e6
