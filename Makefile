@@ -2,7 +2,7 @@ PYTHON ?= python3
 PYTHON_EXE ?= /opt/eda/bin/python3
 CONFIG := signoff/acarect.toml
 
-.PHONY: typical test unit signoff datasheet cases tables layout layout-plot clean
+.PHONY: typical test unit signoff datasheet cases crossings tables layout layout-plot clean
 
 typical:
 	mkdir -p doc
@@ -31,6 +31,21 @@ cases:
 	cd $(CASE) && patch -p1 < ../../../tests/cases/tail_a_plus_2pct.patch
 	cd $(CASE) && signoff sim $(CONFIG) dc --corner ss_cold --samples 0 --out out
 	cat $(CASE)/out/spec/dc/ss_cold/post.log
+
+CROSSINGS := crossings/acarect_crossings.toml
+CROSSING_RUNS := build/crossings
+CROSSING_BENCHES := sensor dda bias dc wake startup loop
+
+# one run: $$0 is the bench, $$1 the corner
+# signoff sim exits 1 on a missed row, so the status goes into the log for crossings.py to judge
+CROSSING_RUN = signoff sim $(CROSSINGS) $$0 --corner $$1 --samples 0 --out $(CROSSING_RUNS)/$$0_$$1 \
+	> $(CROSSING_RUNS)/$$0_$$1.log 2>&1; echo "signoff exit status $$?" >> $(CROSSING_RUNS)/$$0_$$1.log
+
+crossings: layout
+	rm -rf $(CROSSING_RUNS)
+	mkdir -p $(CROSSING_RUNS)
+	$(PYTHON) python/acarect/crossings.py runs $(CROSSINGS) $(CROSSING_BENCHES) | xargs -P 4 -n 2 sh -c '$(CROSSING_RUN)'
+	$(PYTHON) python/acarect/crossings.py table $(CROSSINGS) $(CROSSING_RUNS) doc/crossings.md $(CROSSING_BENCHES)
 
 tables:
 	$(PYTHON) python/acarect/gmid.py build
