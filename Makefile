@@ -1,6 +1,7 @@
 PYTHON ?= python3
 PYTHON_EXE ?= /opt/eda/bin/python3
 CONFIG := signoff/acarect.toml
+CORE_CONFIG := signoff/rect_core.toml
 
 .PHONY: typical test unit signoff datasheet cases crossings tables layout layout-plot clean
 
@@ -17,6 +18,7 @@ unit:
 signoff: layout
 	@echo "open items (signoff/pending):"
 	@cat signoff/pending
+	signoff run $(CORE_CONFIG)
 	signoff run $(CONFIG)
 
 datasheet:
@@ -27,8 +29,9 @@ CASE := build/cases/tail_a_plus_2pct
 cases:
 	rm -rf $(CASE)
 	mkdir -p $(CASE)
-	cp -r benches netlists python signoff $(CASE)
+	cp -r benches netlists python signoff layout $(CASE)
 	cd $(CASE) && patch -p1 < ../../../tests/cases/tail_a_plus_2pct.patch
+	cd $(CASE) && mkdir -p build/gds && $(PYTHON) layout/rect_core.py build/gds/rect_core.gds
 	cd $(CASE) && signoff sim $(CONFIG) dc --corner ss_cold --samples 0 --out out
 	cat $(CASE)/out/spec/dc/ss_cold/post.log
 

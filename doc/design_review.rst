@@ -3,9 +3,10 @@ Design review
 
 The plan was reviewed before any design work, with concrete cases worked from the kit's model
 parameters. A second reading of the plan added three cases
-(R1 to R3). Each fault is kept below with its fix and the bench that shows it. Figures are from the
-schematic with estimated wire loads, in the whole sign-off run (``signoff run signoff/acarect.toml``)
-of this revision unless the line says otherwise.
+(R1 to R3). Each fault is kept below with its fix and the bench that shows it. Figures are from the whole
+sign-off run (``signoff run signoff/acarect.toml``) of this revision, with rect_core from its
+extracted layout and the other blocks from their schematics with estimated wire loads, unless the
+line says otherwise.
 
 .. list-table::
    :header-rows: 1
@@ -22,34 +23,35 @@ of this revision unless the line says otherwise.
      - blocks the function
      - PF 100/1 in deep weak inversion; the second stage's driver is saturated down to G = 0.08 V.
      - dc prints G settled at −100 and +100 mV (g_neg_fs_v, g_pos_fs_v): 0.36/1.44 V at tt,
-       0.14/1.49 V at ss_cold, 0.55/1.39 V at ff_hot, and its extremes after the first step
-       (g_min_v, g_max_v; the +100 mV step overshoots to 1.58 V at ss_cold, 0.13 V under VDD).
+       0.13/1.49 V at ss_cold, 0.55/1.39 V at ff_hot, and its extremes after the first step
+       (g_min_v, g_max_v; the +100 mV step overshoots to 1.55 V at ss_cold, 0.16 V under VDD).
        nonlinearity_neg and slope_match are met at every corner.
    * - 2
      - tt, 20 runs: small pairs and strong folding sources give 3σ offset of 6.5 mV.
      - misses offset
      - Pair devices of 144 µm² per unit, in doublets; folding sources of 504 µm² at gm/ID 6.
-     - offset row, 20 runs at tt: |mean| + 3σ = 3.18 mV.
+     - offset row, 20 runs at tt: |mean| + 3σ = 3.15 mV.
    * - 3
      - tt, 20 runs: a 1:1 mirror of 15 µm² misses slope match in about one seed set in three.
      - misses slope_match_mismatch
      - Shunt and copy of 288 µm² each at gm/ID 12 to 15.
-     - slope_match_mismatch, 20 runs at tt: −0.70 … +1.03 %.
+     - slope_match_mismatch, 20 runs at tt: −0.76 … +1.50 %.
    * - 4
      - The shunt's Vds is held while the copy's falls with its cascode's Vgs, so both sit at the triode
        knee and the ratio moves by 3 to 11 %.
      - misses slope_match, function
      - A cascode in series with each shunt on the copies' gate line, so shunt and copies follow one
        drain law.
-     - sensor bench, worst ratio change over 0.05 … 1.5 µA: sensor_p 0.04 % and sensor_n 0.74 % at
-       tt, worst 0.09 % and 0.74 % over the corners (project rows sensor_p_ratio, sensor_n_ratio).
+     - sensor bench, worst ratio change over 0.05 … 1.5 µA: sensor_p 0.04 % and sensor_n 0.62 % at
+       tt, worst 0.09 % and 0.66 % over the corners (project rows sensor_p_ratio, sensor_n_ratio).
    * - 5
      - ss_cold: a standard-Vt PMOS shunt starves its bias sink; ff_hot: the follower leaves
        saturation.
      - misses slope_match, nonlinearity_pos at ss_cold
      - Flavours and sizes chosen by the two printed margins of each sensor.
-     - sensor bench: sink headroom 0.42 V at ss_cold, follower Vds 0.19 V (sensor_n) and 0.47 V
-       (sensor_p) at ff_hot (project rows sensor_*_follower, sensor_*_source, sensor_p_sink).
+     - sensor bench: sink headroom 0.42 V at ss_cold, follower Vds 0.12 V (sensor_n) and 0.47 V
+       (sensor_p) at ff_hot (project rows sensor_*_follower, sensor_*_source, sensor_p_sink); see C4
+       below for the crossings.
    * - 6
      - Tail B's Vds moves about 80 mV between the halves, and the loop matches tail currents: up to
        −5.7 % slope match with an uncascoded tail.
@@ -61,10 +63,10 @@ of this revision unless the line says otherwise.
      - ss_cold, ±2 mV: sensor_n carried Ib_n + Ib_p, so 10 µA of pedestal had to cancel within 30 nA.
      - misses out_plus_2mv, out_minus_2mv
      - Ib_p removed at sensor_n's input from its own line; Ib_p = 0.25 µA, Ib_n = 0.1 µA; 10·Ib_n
-       removed at IOUT about 6 % short, leaving a positive pedestal (see R2).
-     - pedestal row (dc's i0_na): 68 nA at tt, 60 nA at ss_cold, 94 nA at ff_hot. out_plus_2mv and
-       out_minus_2mv: 231 and 234 nA at ss_cold. pm_sensor_n, worst of 5, 50 and 100 % of full
-       scale: 59.8° at ff_hot.
+       removed about 5 % short, leaving a positive pedestal (see R2); the removal enters o1 (W1).
+     - pedestal row (dc's i0_na): 70.5 nA at tt, 61.0 nA at ss_cold, 95.6 nA at ff_hot. out_plus_2mv
+       and out_minus_2mv: 229 and 234 nA at ss_cold. pm_sensor_n, worst of 5, 50 and 100 % of full
+       scale: 67.8° at ff_hot.
    * - 8
      - A run with Vos = +4.5 mV: the positive half's fit takes the other branch's points, so its slope
        and the offset read low.
@@ -78,7 +80,8 @@ of this revision unless the line says otherwise.
        replicas.
      - margin
      - Every branch counted.
-     - wake bench, supply_current: 36.9 µA at 0 mV and 38.8 µA at +100 mV, tt.
+     - wake bench, supply_current: 43.6 µA at 0 mV and 45.5 µA at +100 mV, tt (the folding sources
+       went from 9 to 12 µA, W1).
    * - R1
      - A 2 % mismatch between the tails of pairs A and B would bend each branch near full scale by
        about 3 %FS at −40 °C if the pairs were plain tanh pairs; both halves bend alike, so slope
@@ -89,22 +92,22 @@ of this revision unless the line says otherwise.
        the vertex of the two branch lines to full scale, so offset is left out. The first cut of that
        fit took in points of the other branch and points still crossing the gate gap, which read as
        bending of up to 3.6 %FS; both were fixed in measure.py and have pytest cases.
-     - 20 runs at tt: worst 0.47 %FS (pos) and 0.54 %FS (neg); 20 runs at ss_cold: 0.38 and
-       0.52 %FS. Tail A drawn 2 % wide (``make cases``, dc at ss_cold):
-       0.43 %FS (pos) and 0.45 %FS (neg).
+     - 20 runs at tt: worst 0.22 %FS (pos) and 0.29 %FS (neg); 20 runs at ss_cold: 0.29 and
+       0.35 %FS. Tail A drawn 2 % wide (``make cases``, dc at ss_cold):
+       0.37 %FS (pos) and 0.39 %FS (neg).
    * - R2
      - The removal shortfall is smaller than the spread of the 1:1 mirror and the removal copies, so
        some parts source current at Vid = 0 and have a dead zone.
      - misses the unipolar output in some parts
      - Ib_p down to 0.25 µA and its sinks 200 µm² each; 1:1 mirror 288 µm² per device; output mirror
-       units at L = 8; Ib_n source 128 µm²; shortfall raised to about 65 nA at tt, the most that
-       keeps the pedestal under 100 nA at ff_hot. Project rows pedestal_mismatch (tt),
+       units at L = 8; Ib_n source 128 µm²; shortfall about 5 %, the most that keeps the pedestal
+       under 100 nA at ff_hot. Project rows pedestal_mismatch (tt),
        pedestal_mismatch_cold (ss_cold): least output within ±2 mV positive in each of 20 runs;
        pedestal_3sigma: its mean less 3σ positive.
-     - Least output within ±2 mV: 34 … 156 nA at tt and 18 … 167 nA at ss_cold, no run negative
-       (first cut: 7 of 20 negative, down to −210 nA). Mean − 3σ: +0.8 nA at tt, −23 nA at ss_cold
-       (σ 27 and 33 nA; the 1:1 mirror and the 1:10 ratio give 17 and 19 nA of it); the ss_cold
-       figure is listed in signoff/pending.
+     - Least output within ±2 mV: 0.84 … 125 nA at tt and −0.02 … 128 nA at ss_cold (first cut:
+       7 of 20 negative, down to −210 nA); the one run below zero clips there, W3. Mean − 3σ:
+       +1.0 nA at tt, −13.5 nA at ss_cold (σ 26 and 29 nA); the ss_cold figures are listed in
+       signoff/pending.
    * - R3
      - A pedestal adds to the ±2 mV outputs and can hide a real dead zone.
      - hides a miss of out_plus_2mv, out_minus_2mv
@@ -113,14 +116,124 @@ of this revision unless the line says otherwise.
        pedestal (dead_zone_corr_mv). The case showed a real fault at ff_hot: NF (W/L 40) and PF
        (W/L 200) both conducted at Vid = 0, and the loop held them there; NF is now 2/2.5 and PF
        100/1.
-     - 171 and 175 nA at ss_cold (worst corner); at ff_hot the followers' overlap adds 31 nA to the
-       pedestal (first cut 267 nA) and the rows read 194 and 204 nA.
+     - 168 and 173 nA at ss_cold (worst corner); at ff_hot the followers' overlap adds about 32 nA
+       to the pedestal (first cut 267 nA) and the rows read 188 and 205 nA. At the crossing of ff
+       MOS with res and cap high they read 138 and 149 nA, listed in signoff/pending.
+
+Faults read off the landed benches
+----------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 10 26 34
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - run and figure
+   * - W1
+     - Power-down release with +100 mV: the output sourced 0.92 µA for 6 to 8 µs and then overshot
+       15 to 20 %, because the 10·Ib_n removal at IOUT was live before sensor_n's output mirror
+       conducted, and the mirror gate lines slewed on Ib_p and Ib_n alone.
+     - charge error in every burst
+     - Removal into o1, below the output cascodes; a wake-up aid on each sensor's loop node; the
+       dda's folding bias held low in power-down; 12 µA folding sources for G's slew (doc/failures.md).
+     - wake bench: wake-up 7.9 / 10.0 / 4.9 µs at tt / ss_cold / ff_hot (was 13.9 / 15.2 / 13.1),
+       at −100 mV 14.1 / 14.8 / 6.5 µs (row wakeup_neg). Least output −75 nA for about 5 ns at tt
+       (rows wake_no_source and startup_no_source, listed in signoff/pending with four attempts).
+       burst bench (``signoff sim signoff/acarect.toml burst --corner C``, which the whole run
+       does not run as no row uses it), charge short of 10·I(VRET)·50 µs per burst: 2.7 / 6.7 /
+       −0.3 % at +50 mV and 10.5 / 16.8 / 3.5 % at −50 mV (tt / ss_cold / ff_hot, worst of three).
+   * - W2
+     - The AC benches linearised the point that ngspice's transient fallback left. At −100 mV and
+       tt it had sensor_n's follower at 4 pA of its 97 nA bias and X 2.8 mV off, and the loop gain
+       showed a false doublet.
+     - false margins
+     - The fallback is a 100 µs transient from rest (optran), and keepopinfo keeps the point each
+       AC analysis used. Each level prints its loop error and how far six nodes drift in 20 µs of
+       transient from that point. The main loop also runs at ±100 and ±5 mV.
+     - loop bench: loop error −0.39 … +0.09 mV over all levels and corners (row loop_op_error,
+       ±1 mV); drift 6e-6 mV at most (row loop_op_drift, 0.1 mV). On the netlists before the
+       wake-up repair (scratch run, not in CI) ngspice's default fallback point read +2.76 mV of
+       loop error, and a point 10 µs from rest drifted 133 mV in X over the next 20 µs. Main-loop
+       margin 54.6° at −100 mV, ff_hot, the least of all levels.
+   * - W3
+     - Pedestal mean − 3σ at ss_cold, retried once the slew limit was gone.
+     - misses pedestal_3sigma
+     - Ib_p halved (wake-up at ss_cold back to 15.4 µs, ss_cold figure −6.1 nA on the extracted
+       core), not kept; attempts in doc/failures.md.
+     - −13.5 nA at ss_cold, +1.0 nA at tt (the ss_cold figure is listed). With the removal in o1 a run whose removal exceeds its
+       quiescent copy now clips near zero instead of sourcing: one of 20 runs at ss_cold reads
+       −0.02 nA (row pedestal_mismatch_cold, listed).
+
+Review of the wake-up repair
+----------------------------
+
+The repair adds circuitry, so the changed plan was reviewed as the first plan was, by a reviewer who
+had only the specification and the changed plan and worked device-level cases from the kit's
+models. Its cases, with what became of each:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 10 26 34
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - run and figure
+   * - C1
+     - ff_hot, Vid = 0: with the removal in o1 the output cascodes run at 6 % of the shunt
+       cascode's density, which adds about 7 nA to the pedestal, on top of the followers' overlap.
+     - misses pedestal (≤ 100 nA)
+     - Removal units 1.735 µm wide instead of 1.71 µm.
+     - pedestal 70.5 / 61.0 / 95.6 nA at tt / ss_cold / ff_hot; 95.7 nA at the crossing
+       ff_hot_vcm_low.
+   * - C2
+     - ff_hot: the followers' current at Vid = 0 dies away within a few millivolts and bends each
+       half's fit, up to 2.5 %FS with PF's W/L in the hundreds.
+     - could miss nonlinearity
+     - None needed at these sizes; the dc fit includes the 0 mV point.
+     - nonlinearity 0.38 / 0.23 %FS (positive / negative half) at ff_hot.
+   * - C3
+     - Power-down: the first cut clamped xb to VSS while G was parked at VRET, so PF conducted from
+       VRET through the resistor, 72 to 237 nA by the reviewer's estimate.
+     - drain on VRET; could miss powerdown_current
+     - No clamps on the sensor inputs; switches in the aids' drains open in power-down.
+     - wake bench: current from VRET in power-down 0.13 nA at ff_hot (row powerdown_return_current);
+       supply 20.6 nA at ff_hot.
+   * - C4
+     - ff_hot, Vid = 0: the raised vcn leaves sensor_n's follower about 0.09 V and the output
+       cascodes about 0.12 V.
+     - margin
+     - None; a lower vcn takes sensor_n_ratio past 1 %.
+     - sensor bench: follower 0.117 V at ff_hot (row sensor_n_follower, 0.1 V). At the crossings
+       sf_hot and ss_hot it reads 0.076 and 0.095 V, listed in signoff/pending. The output cascodes'
+       Vds is printed by no bench.
+   * - C5
+     - The sensor loops' margin depends on xb's capacitance, which the change raises; worst at full
+       scale.
+     - test gap
+     - The loop bench already runs each sensor at 5, 50 and 100 % of full scale.
+     - pm_sensor_n 67.8° and pm_sensor_p 69.3° at worst.
+   * - C6
+     - The aids: XBP gets at most 0.36 V of Vsg at ss_cold and does little there; XBN cannot help at
+       −100 mV, where PF holds xb at X.
+     - claim not borne out at −100 mV
+     - The wake bench releases at −100 mV too (row wakeup_neg); the dda's faster G slew, not the
+       aids, brought that case from 20.3 to 14.8 µs at ss_cold.
+     - wakeup_neg 14.1 / 14.8 / 6.5 µs. Without XBN the +100 mV wake-up took 11 µs at tt and 14 µs
+       at ss_cold (schematic, before the dda change).
+
+Also from that review: some of 20 mismatch runs give a pedestal above 100 nA (the least output
+within ±2 mV reaches 128 nA at ss_cold), which no row bounds; the cascode lines vcn and vcp now cross from core_support into
+rect_core as gate voltages, which we accept because core_support sits beside the core and serves it
+alone.
 
 Noted, not faults
 -----------------
 
-- On power-down release the output sources current for a few microseconds before sensor_n's output
-  mirror takes over. The wake bench prints the least output and the charge short of an output that
-  switched on at release: −0.92 µA (5 µs after release) and 119 pC at tt.
-- At ff_hot NF and PF still overlap a little at Vid = 0 (31 nA of the pedestal; R3 above).
-- The whole circuit has about 150 devices; the whole sign-off run takes about a minute on 8 cores.
+- At ff_hot NF and PF still overlap a little at Vid = 0 (about 32 nA of the pedestal; R3 above).
+- The whole circuit has about 160 devices; the whole sign-off run takes about a minute and a half
+  on 8 cores.

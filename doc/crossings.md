@@ -33,7 +33,7 @@ and its rows read "no figure".
 | sf_hot | sf, 1.71 V, 85 °C, res and cap typical, vcm 0.925 V, vret 0.8 V, vload 0.5 V | 3 | 0 | 0 |
 | fs_cold | fs, 1.71 V, -40 °C, res and cap typical, vcm 0.925 V, vret 0.8 V, vload 0.5 V | 2 | 0 | 0 |
 | fs_hot | fs, 1.71 V, 85 °C, res and cap typical, vcm 0.925 V, vret 0.8 V, vload 0.5 V | 2 | 0 | 0 |
-| ff_hot_rc_high | ff, 1.98 V, 85 °C, res high, cap high, vcm 1 V, vret 0.8 V, vload 0.5 V | 4 | 1 | 1 |
+| ff_hot_rc_high | ff, 1.98 V, 85 °C, res high, cap high, vcm 1 V, vret 0.8 V, vload 0.5 V | 4 | 0 | 0 |
 | ss_cold_rc_low | ss, 1.71 V, -40 °C, res low, cap low, vcm 0.85 V, vret 0.8 V, vload 0.5 V | 2 | 0 | 0 |
 | ss_cold_vcm_high | ss, 1.71 V, -40 °C, res high, cap high, vcm 1 V, vret 0.8 V, vload 0.5 V | 2 | 0 | 0 |
 | ff_hot_vcm_low | ff, 1.98 V, 85 °C, res low, cap low, vcm 0.85 V, vret 0.8 V, vload 0.5 V | 2 | 0 | 0 |
@@ -468,7 +468,7 @@ ff, 1.98 V, 85 °C, res high, cap high, vcm 1 V, vret 0.8 V, vload 0.5 V.
 | startup_no_source | startup | -47.42 | nA | ≥ -10 | missed |
 | startup | startup | 7.751 | us | ≤ 20 | met |
 | loop_op_error | loop | -0.3912 … 0.08848 (6 values) | mV | ≥ -1 and ≤ 1 | met |
-| loop_op_drift | loop | — | mV | ≤ 0.1 | no figure |
+| loop_op_drift | loop | 8.202e-09 … 1.026e-05 (36 values) | mV | ≤ 0.1 | met |
 | pm_main_p100mv | loop | 83.21 | deg | ≥ 50 | met |
 | pm_main_n100mv | loop | 62.39 | deg | ≥ 50 | met |
 | pm_main_p5mv | loop | 95.43 | deg | ≥ 50 | met |
@@ -486,7 +486,7 @@ ff, 1.98 V, 85 °C, res high, cap high, vcm 1 V, vret 0.8 V, vload 0.5 V.
 | dc | `signoff sim crossings/acarect_crossings.toml dc --corner ff_hot_rc_high --samples 0 --out build/crossings/dc_ff_hot_rc_high` | ran | bias schematic, core_support schematic, dda schematic, rect_core extracted, rret schematic |
 | wake | `signoff sim crossings/acarect_crossings.toml wake --corner ff_hot_rc_high --samples 0 --out build/crossings/wake_ff_hot_rc_high` | ran | bias schematic, core_support schematic, dda schematic, rect_core extracted, rret schematic |
 | startup | `signoff sim crossings/acarect_crossings.toml startup --corner ff_hot_rc_high --samples 0 --out build/crossings/startup_ff_hot_rc_high` | ran | bias schematic, core_support schematic, dda schematic, rect_core extracted, rret schematic |
-| loop | `signoff sim crossings/acarect_crossings.toml loop --corner ff_hot_rc_high --samples 0 --out build/crossings/loop_ff_hot_rc_high` | failed: error in the console log: row loop_op_drift, not measured: op_drift_mv is 1.0263e-05 against at most 0.1 mV, so it seems not to be printed in mV; if it is right, give the [[bench]] as_p… | bias schematic, core_support schematic, dda schematic, rect_core extracted, rret schematic |
+| loop | `signoff sim crossings/acarect_crossings.toml loop --corner ff_hot_rc_high --samples 0 --out build/crossings/loop_ff_hot_rc_high` | ran | bias schematic, core_support schematic, dda schematic, rect_core extracted, rret schematic |
 
 ### ss_cold_rc_low
 

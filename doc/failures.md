@@ -41,9 +41,80 @@ Figures are from the schematic at the corner named.
   through the kit's length dependence, so both failed the function row. (5) Ib_n source as two stacked
   pairs (W·L 128, its body-effect shift taken up by the removal's width), NF halved, and the
   shortfall raised to the most ff_hot's 100 nA pedestal allows: σ 27 nA at tt and 33 nA at ss_cold,
-  every run positive, mean − 3σ +0.8 nA at tt and −23 nA at ss_cold. This is the design; the ss_cold
-  figure stays on the pending list. The rest of the spread is the 1:1 mirror (17 nA) and the 1:10
-  ratio (19 nA), whose larger devices load sensor loops that set wake-up.
+  every run positive, mean − 3σ +0.8 nA at tt and −23 nA at ss_cold. The rest of the spread is the
+  1:1 mirror (17 nA) and the 1:10 ratio (19 nA), whose larger devices load sensor loops that set
+  wake-up. (6) After the wake-up repair (removal into o1, 1.735 µm removal units), on the extracted
+  core: −13.5 nA at ss_cold and +1.0 nA at tt, and one run at ss_cold clips at −0.02 nA. With Ib_p
+  halved in the same design: −6.1 nA at ss_cold, but wake-up at +100 mV back to 15.4 µs there,
+  not kept. PF at W/L 50 instead of 100 takes 8 nA of overlap off ff_hot's pedestal, which the
+  shortfall could use, but leaves G 0.10 V at −100 mV and ss_cold (0.13 V now), not kept either.
+  The ss_cold figures stay on the pending list.
+
+## Wake-up
+
+- **The output sourced 0.92 µA for 6 to 8 µs after every power-down release.** The 10·Ib_n removal
+  at IOUT was live about 1.5 µs after release, while sensor_n's gate line (about 2 pF of mirror
+  gates) rose on Ib_n = 0.1 µA alone and sensor_p's (about 4 pF) fell on Ib_p = 0.25 µA alone.
+  Fix: the removal enters o1, the output units' common drain, below the output cascodes, so while
+  the units sink less than the removal o1 rises and the removal saturates out; an LVT follower from
+  each sensor input to its loop node (off by 0.3 V or more in operation) pulls the loop node while
+  the input is far from its hold. Wake-up at +100 mV went from 13.9 to 7.8 µs at tt.
+- **The dda took 10 µs to recover from release.** The folding sources' gate line nbf (8 pF) was
+  held at VDD in power-down and came on 4 µs after the tails, which had pulled f1 and f2 into the
+  input pairs' triode region, where 8 pF of channel recharged on 2 µA. Fix: nbf is held low in
+  power-down, so the folding sources charge f1 and f2 to VDD while tails and cascodes are off.
+- **Power-down current of 8.5 µA.** With nbf held low, the folding-bias diode conducted from VDD
+  into the clamp. Fix: a PMOS switch in series with the diode, open in power-down.
+- **The 1:10 ratio rose 1.6 % from 0.05 to 1.5 µA once the removal entered o1.** The output units
+  sat at 0.1 V of Vds at full scale, near triode, where the few millivolts between o1 and the
+  shunt's drain (the cascodes no longer carry the removal) moved the ratio. Fix: vcn about 0.1 V
+  higher (its diode 0.42/16 instead of 0.42/8); the sensor bench reads 0.59 % at tt.
+- **Pedestal 102 nA at ff_hot after the removal moved.** Fix: removal units 1.735 µm wide
+  instead of 1.71, 96 nA at ff_hot on the extracted core.
+- **Wake-up at −100 mV took 20.3 µs at ss_cold**, found once the wake bench released at both
+  polarities. G first rose to 1.45 V with the second stage's load, then slewed down at 0.23 V/µs
+  (1 µA of cascode-branch current into the 4.2 pF Miller capacitor). Fix: folding sources of 12 µA,
+  which leave 4 µA in each branch; the branch devices were widened in step (cascodes 32/2, load
+  mirror 20/8) so that d1 stays near o1, whose first cut left a −1.1 mV systematic offset. 14.8 µs
+  at ss_cold on the extracted core.
+- **Power-down current of 141 nA at ff_hot** after the folding cascodes were widened: the LVT
+  cascodes leak from f1 and f2 (at VDD in power-down) into the d1 and o1 clamps. Fix: cascodes at
+  L = 2, 86 nA.
+- **Clamping the sensor inputs in power-down drew current from VRET.** The first cut of the wake-up
+  aids held xb at VSS in power-down, so PF (gate and source both at VRET) conducted from VRET
+  through the resistor. Fix: switches in the aids' drains instead, and no clamp on xb or xt; the
+  wake bench prints the current drawn from VRET in power-down (0.13 nA at ff_hot), and the supply's
+  fell to 21 nA at ff_hot.
+
+## Crossings
+
+- **sensor_n's follower at 0.076 V at sf_hot and 0.095 V at ss_hot** (sf and ss, 1.71 V, 85 °C),
+  against the 0.1 V of sensor_n_follower. Its Vds is what the shunt's Vgs at Ib_n leaves after
+  the output units' Vds and the shunt cascode's; from tt to sf_hot the shunt's and the follower's
+  Vgs fall 72 and 74 mV while vcn falls 51 mV. Tried: vcn from a 0.42/14 or 0.42/12 diode instead
+  of 0.42/16 (follower 0.112 V and 0.131 V at ss_hot, but sensor_n_ratio 1.05 % at ff_hot with
+  0.42/12); output units 2/16 instead of 4/8, same area (follower 0.155 V at sf_hot, but
+  sensor_n_ratio 1.05 % at sf_hot and 1.01 % at ff_hot). Listed; the dc rows are met at both.
+- **±2 mV above the least output, 138 and 149 nA, with ff MOS and res and cap high.** NF and PF
+  overlap by 3.2 nA at Vid = 0 while the high resistor leaves an ideal step of 176 nA. Listed.
+
+## Attempts on the no-sourcing rows
+
+The rows wake_no_source and startup_no_source ask that the output never go below −10 nA between
+release (or the supply ramp) and settling. Figures at tt unless named.
+
+1. Removal into o1 and both wake-up aids: the 6 µs of −0.92 µA became two short events, −14 nA for
+   0.14 µs when the cascode lines come up (the output cascodes conduct backwards from o1, which the
+   removal has pulled up, into IOUT) and one spike of −225 nA for 5 ns when sensor_n's gate line is
+   pulled up (o1 falls from near VDD and couples through the cascodes into vcn and IOUT). About
+   −3 fC in all, against −5.5 pC before. On the extracted core the spike is −75 nA.
+2. Without sensor_n's aid: −50 nA, but wake-up 11 µs at tt and 14 µs at ss_cold.
+3. With a diode clamp on o1 (0.42/4 and 0.42/1): o1 stops at 0.84 V instead of VDD, −116 and
+   −131 nA.
+4. sensor_n's aid at 0.42/2, 0.42/4 and 0.42/8 instead of 1/0.5: −108, −101 and −86 nA, with the
+   same wake-up time.
+
+The rows stay on the pending list with these figures.
 
 ## Measurement
 
@@ -84,7 +155,10 @@ Figures are from the schematic at the corner named.
 
 - For small inputs G crosses the gate gap at about Vid/(R·C_GX), so the zero crossing is slow. The dc
   steps are long enough for it; a bridge record that dwells near zero sees the delay.
-- The operating point of the dc, function, loop, sine, cm and dda benches converges only through
-  ngspice's transient fallback under the sign-off's settings, and the sign-off notes it. A plain
-  operating point reached by source stepping (run by hand outside the sign-off, tt, Vid = −100 mV, the
-  dc bench's first step) gives G = 0.3966 V and X = 0.6998 V, the same as the transient one, so no node is left floating there.
+- The transient benches (dc, function, sine, cm) start from ngspice's transient fallback, which is
+  harmless there because each runs long past its start-up. The loop and dda benches, which
+  linearise their operating point, check it (W2 in doc/design_review.rst).
+- After power-down release the output overshoots to about 27 µA at tt before it settles (28 µA at
+  ss_cold), because the dda drives G toward its rail while the sensors are still coming up, and NF
+  conducts hard once sensor_p does. The charge short of an output that switched on at release,
+  which counts the overshoot, is 28 pC at tt against 119 pC before the wake-up repair.
