@@ -7,6 +7,9 @@ import sys
 import tomllib
 from pathlib import Path
 
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from datasheet import limit_text  # noqa: E402
+
 HEADER = ["row", "where", "value", "unit", "netlist"]
 MARKER = "<!-- Generated below by python/acarect/crossings.py from the runs of `make crossings`; do not edit below. -->"
 ERROR_LINE = re.compile(r"\berror\b|, not measured:", re.IGNORECASE)
@@ -119,15 +122,6 @@ def within(value, row):
     if "max" in row and value > row["max"]:
         return False
     return True
-
-
-def limit_text(row):
-    parts = []
-    if "min" in row:
-        parts.append(f"≥ {row['min']:g}")
-    if "max" in row:
-        parts.append(f"≤ {row['max']:g}")
-    return " and ".join(parts)
 
 
 def figure_text(values):
