@@ -14,7 +14,7 @@ XMnc nbnc nbnc VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2.5 ad=0.12 as=0.12 pd=1
 * PMOS BIAS
 XMpb ibp ibp VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=2 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ ibp diode, gm/ID 12 at L=2, tt table: 0.34 uA/um, keeps ibp at 0.47 V at ss_cold
 XMpf nbf nbf pfs VDD sky130_fd_pr__pfet_01v8 w=8 l=14 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ folding bias diode, two unit fingers of XMf1
-XMpfs pfs pd VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ opens the diode in power-down, where nbf is held low; 3 mV drop at 2 uA
+XMpfs pfs pd VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ opens the diode in power-down, where nbf is held low; about 5 mV drop at 2 uA
 XMpc nbpc nbpc VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ cascode bias, gm/ID 4 at L=4, tt table: 1.6 uA/um, folding source Vsd 0.4..0.5 V
 
 * INPUT PAIRS

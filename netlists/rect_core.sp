@@ -7,14 +7,14 @@
 * under its high margin
 XNF xt G X X sky130_fd_pr__nfet_01v8_lvt w=2 l=2.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.15 nrs=0.15
 * PF: W/L 100, half the first cut, for the same overlap reason; 0.91 uA at ss_cold is 9 nA/um, which
-* needs Vsg 0.57 V (L=1 ss_cold table), which keeps G above its low margin (0.14 V worst)
+* needs Vsg 0.57 V (L=1 ss_cold table), which keeps G above its low margin (0.13 V worst)
 XPF xb G X X sky130_fd_pr__pfet_01v8_lvt w=100 l=1 nf=5 ad=17.4 as=17.4 pd=121.74 ps=121.74 nrd=0.003 nrs=0.003
 
 * SENSOR_P
 * shunt and 1:1 copy: W*L = 288 um^2 each, so the copy error on Ib_p, times ten at IOUT, stays a small
 * part of the pedestal spread; gm/ID 15..12 at 0.5..1.4 uA (L=8 tt table at the same W/L).
 * W*L 512 slowed wake-up to 18 us at ss_cold and W*L 128 left sensor_n's loop 40 deg at tt;
-* this is the compromise (wake 15 us at ss_cold)
+* this is the compromise (wake-up 15 us at ss_cold then, 10 us with the wake-up aids of core_support)
 XP3 p3 yp_gate VDD VDD sky130_fd_pr__pfet_01v8 w=24 l=12 nf=3 ad=6.96 as=6.96 pd=49.74 ps=49.74 nrd=0.012 nrs=0.012
 XP3C xt vcp p3 VDD sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0.04 nrs=0.04
 * follower: 5x lower density than the cascode, so the cascode keeps about 0.1 V
@@ -76,7 +76,7 @@ XO10C IOUT vcn o1 VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps
 
 * PEDESTAL REMOVAL
 * ten Ib_n units at W 1.735 against 2: narrow-width effect makes that about 5 % less current. With the
-* followers' overlap the pedestal is about 62..97 nA over the corners, the most that stays under 100 nA
+* followers' overlap the pedestal is about 61..96 nA over the corners, the most that stays under 100 nA
 * at ff_hot, so that the mismatch spread rarely reaches zero. The removal enters o1, below the output
 * cascodes: while the mirror units sink less than the removal (wake-up), o1 rises and the removal
 * saturates out instead of sourcing from IOUT
