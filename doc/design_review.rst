@@ -170,9 +170,9 @@ Faults read off the landed benches
 Review of the wake-up repair
 ----------------------------
 
-The repair adds circuitry, so the changed plan was reviewed as the first plan was, by a reviewer who
-had only the specification and the changed plan and worked device-level cases from the kit's
-models. Its cases, with what became of each:
+The repair adds circuitry, so the changed plan was reviewed as the first plan was, from the
+specification and the changed plan alone, with device-level cases worked from the kit's models.
+The cases, with what became of each:
 
 .. list-table::
    :header-rows: 1
@@ -198,7 +198,7 @@ models. Its cases, with what became of each:
      - nonlinearity 0.38 / 0.23 %FS (positive / negative half) at ff_hot.
    * - C3
      - Power-down: the first cut clamped xb to VSS while G was parked at VRET, so PF conducted from
-       VRET through the resistor, 72 to 237 nA by the reviewer's estimate.
+       VRET through the resistor, 72 to 237 nA by the review's estimate.
      - drain on VRET; could miss powerdown_current
      - No clamps on the sensor inputs; switches in the aids' drains open in power-down.
      - wake bench: current from VRET in power-down 0.13 nA at ff_hot (row powerdown_return_current);
