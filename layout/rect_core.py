@@ -396,8 +396,8 @@ def build(name, band_list, ports):
             top.box("met2", min(track["xs"]) - 0.3, track["y"] - TRACK_WIDTH / 2,
                     max(track["xs"]) + 0.3, track["y"] + TRACK_WIDTH / 2)
 
-    # port labels on a met1 pin of each port
-    for net in ports:
+    # labels on a met1 pin of each net: ports, and internal nets by their schematic names
+    for net in ports + sorted({p["net"] for p in top.pins} - set(ports)):
         p = next(p for p in top.pins if p["net"] == net)
         y = p["y"] + (0.1 if p["direction"] == "up" else -0.1)
         top.cell.add(gdstk.Label(net, (p["x"], snap(y)), layer=MET1_LABEL[0], texttype=MET1_LABEL[1]))
