@@ -8,7 +8,7 @@ import tomllib
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from datasheet import limit_text  # noqa: E402
+from datasheet import drawn_cells, limit_text, read_config, spec_rows  # noqa: E402
 
 HEADER = ["row", "where", "value", "unit", "netlist"]
 MARKER = "<!-- Generated below by python/acarect/crossings.py from the runs of `make crossings`; do not edit below. -->"
@@ -22,27 +22,8 @@ class CrossingsError(Exception):
 
 # CONFIGURATION
 
-def read_config(path):
-    """The file's own table and the list of files it includes, itself first."""
-    path = Path(path)
-    config = tomllib.loads(path.read_text())
-    chain = [(path, config)]
-    while "include" in chain[-1][1]:
-        included = Path(chain[-1][1]["include"])
-        chain.append((included, tomllib.loads(included.read_text())))
-    return chain
-
-
 def crossing_corners(chain):
     return chain[0][1].get("corner", [])
-
-
-def spec_rows(chain):
-    return [row for _, config in chain for row in config.get("spec", [])]
-
-
-def drawn_cells(chain):
-    return sorted(cell["name"] for _, config in chain for cell in config.get("cell", []) if "layout" in cell)
 
 
 def run_command(config_path, bench, corner, runs):
