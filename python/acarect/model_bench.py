@@ -1,0 +1,245 @@
+#!/usr/bin/env python3
+"""Model bench: fits the Verilog-A model to this corner's transistors, compares and runs the record."""
+import math
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import model_fit as fit  # noqa: E402
+from measure import MeasureError, column, read_columns  # noqa: E402
+
+ROOT = Path(__file__).resolve().parents[2]
+MODEL_SOURCE = ROOT / "model" / "acarect.va"
+SURROUNDINGS = ROOT / "benches" / "surroundings.inc"
+FIXTURE = ROOT / "benches" / "fixture.inc"
+RECORD = ROOT / "tests" / "cases" / "bridge_record.txt"
+RECORD_SETTLE = 20e-6  # s after each release before the integration starts
+PD_EDGE = 10e-9  # s
+INSTANCE = "vdd 0 inp inn vret iref pd iout"
+
+
+class BenchError(Exception):
+    pass
+
+
+# ENVIRONMENT
+
+def environment():
+    names = ["SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_CORNER", "SIGNOFF_VDD",
+             "SIGNOFF_TEMP", "SIGNOFF_VCM", "SIGNOFF_VRET", "SIGNOFF_VLOAD"]
+    missing = [name for name in names if not os.environ.get(name)]
+    if missing:
+        raise BenchError("not set: " + " ".join(missing))
+    return {name[len("SIGNOFF_"):].lower(): os.environ[name] for name in names}
+
+
+def top_includes():
+    """The top level and the wire loads that surroundings.inc adds to the leaf cells."""
+    includes = []
+    for line in SURROUNDINGS.read_text().splitlines():
+        words = line.split()
+        if len(words) == 2 and words[0].lower() == ".include":
+            path = words[1]
+            if path == "netlists/acarect.sp" or path.startswith("netlists/wires/"):
+                includes.append(ROOT / path)
+    if ROOT / "netlists/acarect.sp" not in includes:
+        raise BenchError(f"{SURROUNDINGS} no longer includes netlists/acarect.sp")
+    return includes
+
+
+# DECKS
+
+def pwl(points):
+    body = " ".join(f"{time:.9g} {value:.9g}" for time, value in points)
+    return f"pwl({body})"
+
+
+def sources(env, vid_points, pd_points):
+    return "\n".join([f"vsup vdd 0 {env['vdd']}", f"vcm cm 0 {env['vcm']}",
+                      f"vid vid 0 {pwl(vid_points)}", f"vpd pd_src 0 {pwl(pd_points)}"])
+
+
+def parameter_lines(env):
+    return "\n".join([f".param vdd={env['vdd']} vcm={env['vcm']} vret={env['vret']} vload={env['vload']}",
+                      f".temp {env['temp']}"])
+
+
+def transistor_deck(env, segments):
+    includes = "\n".join(f".include {path}" for path in top_includes())
+    stop = fit.stop_time(segments)
+    return f"""acarect model bench, transistors
+.include {env['header']}
+.include {env['netlist']}
+{includes}
+.include {FIXTURE}
+xdut {INSTANCE} acarect
+{sources(env, fit.vid_pwl(segments), fit.pd_pwl(segments, float(env['vdd'])))}
+
+.control
+save i(vload) i(vsup) i(vretm) v(iref)
+tran 20n {stop:.9g}
+let iout = -i(vload)
+let isup = -i(vsup)
+let iret = i(vretm)
+let viref = v(iref)
+set wr_singlescale
+set wr_vecnames
+wrdata transistors.dat iout isup iret viref
+.endc
+.end
+"""
+
+
+def model_card(env, values):
+    names = ["g_pos", "g_neg", "vos", "vdz", "i0", "bandwidth", "t_wake", "idd", "ipd", "r_ret", "r_ref"]
+    body = " ".join(f"{name}={values[name]:.9g}" for name in names)
+    return f"* model parameters fitted at corner {env['corner']} by python/acarect/model_bench.py\n" \
+           f".model acarect_model acarect {body}\n"
+
+
+def model_deck(env, title, vid_points, pd_points, stop, step, output):
+    return f"""{title}
+{parameter_lines(env)}
+.include parameters.spice
+.include {FIXTURE}
+ndut {INSTANCE} acarect_model
+{sources(env, vid_points, pd_points)}
+
+.control
+save i(vload)
+tran {step:.9g} {stop:.9g} 0 {step:.9g}
+let iout = -i(vload)
+set wr_singlescale
+set wr_vecnames
+wrdata {output} iout
+.endc
+.end
+"""
+
+
+# RECORD
+
+def read_record(path):
+    vid, bursts = [], []
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        words = line.split()
+        if not words or words[0].startswith("#"):
+            continue
+        try:
+            values = [float(word) for word in words[1:]]
+        except ValueError:
+            raise BenchError(f"{path}:{number}: not a number in '{line}'") from None
+        if words[0] == "vid" and len(values) == 2:
+            vid.append(values)
+        elif words[0] == "burst" and len(values) == 2 and values[1] > values[0]:
+            bursts.append(values)
+        else:
+            raise BenchError(f"{path}:{number}: unread line '{line}'")
+    if len(vid) < 2 or not bursts:
+        raise BenchError(f"{path}: no bridge voltage or no burst")
+    return vid, bursts
+
+
+def record_pd(bursts, vdd, stop):
+    points = [(0.0, vdd)]
+    for release, end in bursts:
+        if release <= points[-1][0] or end >= stop:
+            raise BenchError("the record's bursts overlap or run past its end")
+        points += [(release, vdd), (release + PD_EDGE, 0.0), (end, 0.0), (end + PD_EDGE, vdd)]
+    return points
+
+
+# RUNS
+
+def spice(folder, deck_name, text, osdi=None):
+    (folder / deck_name).write_text(text)
+    # the kit's ss pshort bins carry a negative Pclm, which ngspice's model check rejects
+    init = ["set num_threads=1", "set ngbehavior=hsa", "set ng_nomodcheck", "set norefvalue"]
+    if osdi:
+        init.append(f"osdi {osdi}")
+    (folder / ".spiceinit").write_text("\n".join(init) + "\n")
+    log = folder / (Path(deck_name).stem + ".log")
+    with open(log, "w") as handle:
+        result = subprocess.run(["ngspice", "-b", deck_name], cwd=folder, stdout=handle,
+                                stderr=subprocess.STDOUT)
+    if result.returncode != 0:
+        raise BenchError(f"ngspice exited {result.returncode} on {deck_name}; see {log}")
+    for line in log.read_text(errors="replace").splitlines():
+        if line.lower().startswith("error") or "simulation(s) aborted" in line.lower():
+            raise BenchError(f"ngspice reported '{line.strip()}' on {deck_name}; see {log}")
+
+
+def compile_model(folder):
+    target = folder / "acarect.osdi"
+    log = folder / "openvaf.log"
+    if target.exists():
+        target.unlink()
+    # openvaf exits 0 without writing the file when it finds no linker
+    with open(log, "w") as handle:
+        result = subprocess.run(["openvaf", str(MODEL_SOURCE), "-o", str(target)], stdout=handle,
+                                stderr=subprocess.STDOUT)
+    if result.returncode != 0 or not target.exists():
+        raise BenchError(f"openvaf failed on {MODEL_SOURCE}; see {log}")
+    return target
+
+
+def columns(path, names):
+    data = read_columns(path)
+    result = {"time": column(data, "time")}
+    for name in names:
+        result[name] = column(data, name)
+    return result
+
+
+def main():
+    env = environment()
+    folder = Path(env["dir"])
+    segments = fit.schedule()
+
+    spice(folder, "transistors.sp", transistor_deck(env, segments))
+    transistors = columns(folder / "transistors.dat", ["iout", "isup", "iret", "viref"])
+    values = fit.parameters(transistors, segments)
+    (folder / "parameters.spice").write_text(model_card(env, values))
+
+    osdi = compile_model(folder)
+    vdd = float(env["vdd"])
+    spice(folder, "compare.sp", model_deck(env, "acarect model bench, model at the transistors' levels",
+                                           fit.vid_pwl(segments), fit.pd_pwl(segments, vdd),
+                                           fit.stop_time(segments), 20e-9, "compare.dat"), osdi)
+    errors = fit.compare(transistors, columns(folder / "compare.dat", ["iout"]), segments)
+
+    vid, bursts = read_record(RECORD)
+    stop = vid[-1][0]
+    spice(folder, "record.sp", model_deck(env, "acarect model bench, bridge record", vid,
+                                          record_pd(bursts, vdd, stop), stop, 1e-6, "record.dat"), osdi)
+    record = columns(folder / "record.dat", ["iout"])
+    time, bridge = zip(*vid)
+    pd_time, pd_level = zip(*record_pd(bursts, 1.0, stop))
+    windows = fit.burst_windows(pd_time, pd_level, RECORD_SETTLE)
+    delivered = fit.window_charge(record["time"], record["iout"], windows)
+    ideal = fit.ideal_charge(time, bridge, windows)
+    charge_error = 100 * (delivered / ideal - 1)
+
+    figures = [("err_pct", abs(errors["compare_pos"])), ("err_pct", abs(errors["compare_neg"])),
+               ("err_pos_pct", errors["compare_pos"]), ("err_neg_pct", errors["compare_neg"]),
+               ("g_pos_us", values["g_pos"] * 1e6), ("g_neg_us", values["g_neg"] * 1e6),
+               ("vos_mv", values["vos"] * 1e3), ("vdz_mv", values["vdz"] * 1e3),
+               ("i0_na", values["i0"] * 1e9), ("bandwidth_khz", values["bandwidth"] * 1e-3),
+               ("wake_us", values["wake_settle"] * 1e6), ("t_wake_us", values["t_wake"] * 1e6),
+               ("idd_ua", values["idd"] * 1e6), ("ipd_na", values["ipd"] * 1e9),
+               ("r_ret_kohm", values["r_ret"] * 1e-3), ("r_ref_kohm", values["r_ref"] * 1e-3),
+               ("charge_err_pct", abs(charge_error)), ("charge_err_signed_pct", charge_error),
+               ("charge_delivered_nc", delivered * 1e9), ("charge_ideal_nc", ideal * 1e9)]
+    for name, value in figures:
+        if not math.isfinite(value):
+            raise BenchError(f"{name} is not a finite number")
+        print(f"{name} = {value:.6g}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (BenchError, MeasureError, OSError) as error:
+        sys.exit(f"model bench: {error}")
