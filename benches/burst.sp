@@ -34,5 +34,9 @@ foreach index 0 1 2 3 4 5
     print burst_short_neg_pct
   end
 end
+
+set wr_singlescale
+set wr_vecnames
+wrdata burst.dat iout i(vretm)
 .endc
 .end
