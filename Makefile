@@ -3,12 +3,11 @@ PYTHON_EXE ?= /opt/eda/bin/python3
 CONFIG := signoff/acarect.toml
 CORE_CONFIG := signoff/rect_core.toml
 
-.PHONY: typical test unit signoff datasheet cases crossings tables layout layout-plot clean
+.PHONY: typical test unit signoff datasheet cases crossings tables layout layout-plot model curves clean
 
 typical:
-	mkdir -p doc
 	signoff sim $(CONFIG) dc --corner tt --samples 0 --out build/typical
-	$(PYTHON) python/acarect/plot.py build/typical/spec/dc/tt/dc.dat doc/transfer_tt.png
+	$(PYTHON) python/acarect/plot.py build/typical/spec/dc/tt/dc.dat build/typical/transfer_tt.png
 
 test: unit signoff
 
@@ -22,7 +21,12 @@ signoff: layout
 	signoff run $(CONFIG)
 
 datasheet:
-	$(PYTHON) python/acarect/datasheet.py $(CONFIG) build/signoff/acarect/spec/values.csv doc/characteristics.md
+	$(PYTHON) python/acarect/datasheet.py $(CONFIG) build/signoff/acarect/spec/values.csv doc/characteristics.md doc/datasheet.md
+
+# the burst bench has no row, so the whole run leaves it out
+curves: layout
+	for corner in tt ss_cold ff_hot; do signoff sim $(CONFIG) burst --corner $$corner --samples 0 --out build/curves/burst_$$corner || exit 1; done
+	$(PYTHON) python/acarect/curves.py build/signoff/acarect doc --burst build/curves/burst_tt build/curves/burst_ss_cold build/curves/burst_ff_hot
 
 CASE := build/cases/tail_a_plus_2pct
 
@@ -56,6 +60,15 @@ tables:
 layout:
 	mkdir -p build/gds
 	$(PYTHON) layout/rect_core.py build/gds/rect_core.gds
+
+# openvaf exits 0 without writing the file when it finds no linker, hence the test -f
+model: build/model/acarect.osdi
+
+build/model/acarect.osdi: model/acarect.va
+	mkdir -p build/model
+	rm -f $@
+	openvaf model/acarect.va -o $@
+	test -f $@
 
 # KLayout's Python module lives in its own interpreter
 layout-plot: layout
