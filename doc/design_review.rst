@@ -140,8 +140,9 @@ Faults read off the landed benches
      - Removal into o1, below the output cascodes; a wake-up aid on each sensor's loop node; the
        dda's folding bias held low in power-down; 12 µA folding sources for G's slew (doc/failures.md).
      - wake bench: wake-up 7.9 / 10.0 / 4.9 µs at tt / ss_cold / ff_hot (was 13.9 / 15.2 / 13.1),
-       at −100 mV 14.1 / 14.8 / 6.5 µs (row wakeup_neg). Least output −75 nA for about 5 ns at tt
-       (rows wake_no_source and startup_no_source, listed in signoff/pending with four attempts).
+       at −100 mV 14.1 / 14.8 / 6.5 µs (row wakeup_neg). Least output −75 nA at tt, below −10 nA
+       for 0.3 to 1.1 µs over the corners, 8 to 34 fC (rows wake_no_source and startup_no_source,
+       listed in signoff/pending with four attempts).
        burst bench (``signoff sim signoff/acarect.toml burst --corner C``, which the whole run
        does not run as no row uses it), charge short of 10·I(VRET)·50 µs per burst: 2.7 / 6.7 /
        −0.3 % at +50 mV and 10.5 / 16.8 / 3.5 % at −50 mV (tt / ss_cold / ff_hot, worst of three).

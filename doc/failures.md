@@ -107,7 +107,8 @@ release (or the supply ramp) and settling. Figures at tt unless named.
    0.14 µs when the cascode lines come up (the output cascodes conduct backwards from o1, which the
    removal has pulled up, into IOUT) and one spike of −225 nA for 5 ns when sensor_n's gate line is
    pulled up (o1 falls from near VDD and couples through the cascodes into vcn and IOUT). About
-   −3 fC in all, against −5.5 pC before. On the extracted core the spike is −75 nA.
+   −3 fC in all, against −5.5 pC before. On the extracted core the dip is −75 nA and lasts longer:
+   below −10 nA for 0.3 to 1.1 µs, 8 to 34 fC over the three corners (wake bench waveform).
 2. Without sensor_n's aid: −50 nA, but wake-up 11 µs at tt and 14 µs at ss_cold.
 3. With a diode clamp on o1 (0.42/4 and 0.42/1): o1 stops at 0.84 V instead of VDD, −116 and
    −131 nA.
@@ -126,6 +127,12 @@ The rows stay on the pending list with these figures.
 - **G's least value read 0.28 V at tt and 0.004 V at ff_hot.** The dc bench's minimum included the start of the
   transient, where the operating point from ngspice's fallback has G at its rail. Fix: the dc bench
   prints G settled at −100 and +100 mV, and its extremes from the second step on.
+
+- **The no-sourcing dip on the extracted core was described as a 5 ns spike.** Only its minimum
+  had been read. The wake and start-up waveforms (doc/wake.png, from the wake bench at tt, ss_cold
+  and ff_hot) show the output below −10 nA for 0.3 to 1.1 µs after release, 8 to 34 fC, and 0.63 µs
+  (28 fC) in the start-up bench at ss_cold. Fix: the pending list, README and datasheet give the
+  duration and charge; the rows' figures (the least output) were right.
 
 ## Input stage
 
