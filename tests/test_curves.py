@@ -141,19 +141,23 @@ def test_burst_runs_from_their_own_folders(tmp_path):
     assert (target / "burst.png").is_file()
 
 
+def assert_fails_quietly(runs, target, named):
+    """The script exits non-zero, names the culprit, prints no traceback and writes no PNG."""
+    target.mkdir()
+    result = run_cli(runs, target)
+    assert result.returncode != 0
+    assert named in result.stderr
+    assert "Traceback" not in result.stderr
+    assert list(target.iterdir()) == []
+
+
 @pytest.mark.parametrize("bench, name", [
     ("dc", "dc.dat"), ("wake", "settle.dat"), ("loop", "loop_main_1.dat"), ("burst", "burst.dat"),
 ])
 def test_missing_file_fails_and_draws_nothing(tmp_path, bench, name):
     runs = runs_tree(tmp_path / "runs")
     curves.corner_file(runs, bench, "ss_cold", name).unlink()
-    target = tmp_path / "doc"
-    target.mkdir()
-    result = run_cli(runs, target)
-    assert result.returncode != 0
-    assert "ss_cold" in result.stderr
-    assert "Traceback" not in result.stderr
-    assert list(target.iterdir()) == []
+    assert_fails_quietly(runs, tmp_path / "doc", "ss_cold")
 
 
 @pytest.mark.parametrize("garble", [
@@ -166,13 +170,7 @@ def test_garbled_file_fails_and_draws_nothing(tmp_path, garble):
     runs = runs_tree(tmp_path / "runs")
     path = curves.corner_file(runs, "dc", "ff_hot", "dc.dat")
     path.write_bytes(garble(path.read_text()))
-    target = tmp_path / "doc"
-    target.mkdir()
-    result = run_cli(runs, target)
-    assert result.returncode != 0
-    assert "dc.dat" in result.stderr
-    assert "Traceback" not in result.stderr
-    assert list(target.iterdir()) == []
+    assert_fails_quietly(runs, tmp_path / "doc", "dc.dat")
 
 
 def test_garbled_loop_file_fails(tmp_path):
