@@ -94,9 +94,27 @@ Figures are from the schematic at the corner named.
   Vgs fall 72 and 74 mV while vcn falls 51 mV. Tried: vcn from a 0.42/14 or 0.42/12 diode instead
   of 0.42/16 (follower 0.112 V and 0.131 V at ss_hot, but sensor_n_ratio 1.05 % at ff_hot with
   0.42/12); output units 2/16 instead of 4/8, same area (follower 0.155 V at sf_hot, but
-  sensor_n_ratio 1.05 % at sf_hot and 1.01 % at ff_hot). Listed; the dc rows are met at both.
+  sensor_n_ratio 1.05 % at sf_hot and 1.01 % at ff_hot). Third attempt: the follower XN1 at 1/1
+  instead of 4/1 (four times the cascode's density) with its replica XNBP1C at 1.25/1, which holds
+  xb 59 mV lower: follower 0.135 V at sf_hot and 0.162 V at ss_hot, every sign-off row met,
+  sensor_n_ratio 0.73 % at ff_hot; but the shunt cascode XN2C, whose Vds falls by the same 59 mV,
+  keeps only 0.05 V at Ib_n, and mean − 3σ of the least output within ±2 mV read −39 nA at tt over
+  60 draws (−5.4 nA before). It moves the shortfall from the follower to the shunt cascode, which
+  no row sees, so it was not kept. Listed; the dc rows are met at both corners.
 - **±2 mV above the least output, 138 and 149 nA, with ff MOS and res and cap high.** NF and PF
-  overlap by 3.2 nA at Vid = 0 while the high resistor leaves an ideal step of 176 nA. Listed.
+  overlap by 3.0 nA at Vid = 0 (1.3 and 1.7 nA) while the high resistor leaves an ideal step of
+  176 nA; and the dda holds X 0.053 mV low there, because o1 sits 75 mV under d1 and the short
+  folding-load cascodes (4/0.5) pass it on, which puts the +2 mV output about 10 nA under the
+  −2 mV one. Attempts, at ff_hot_rc_high: (1) PF 50/1 instead of 100/1: 142.9 / 154.4 nA, and G
+  at −100 mV and ss_cold 0.100 V instead of 0.134 V. (2) NF 1/2.5 (or 2/5) instead of 2/2.5:
+  143.1 / 153.9 nA (141.9 / 152.5), and G at +100 mV and ss_cold 1.545 V (1.520 V) instead of
+  1.491 V. (3) The dda's folding-load cascodes XMlc1/2 at 16/2 instead of 4/0.5: 144.3 / 144.7 nA,
+  balanced (systematic offset 0.079 → 0.018 mV at ff_hot), pm_main_n100mv 54.0° at ff_hot.
+  (3) with NF 2/8 and removal units 1.72 µm wide meets the row, 151.3 / 152.1 nA, with every
+  sign-off row met, but G at +100 mV reaches 1.551 V at ss_cold and 1.575 V at ss_cold_rc_low,
+  about 15 mV from where the second stage's output device leaves saturation, and leaves sine_mean
+  at tt 6.4302 µA against its 6.4337 µA ceiling; it trades this row for G's high margin, so it
+  was not kept. Listed. (Scratch runs of the extracted core with the other blocks' schematics.)
 
 ## Attempts on the no-sourcing rows
 
