@@ -6,7 +6,9 @@ from acarect.datasheet import BEGIN, END, DatasheetError
 CSV_HEAD = "row,where,value,unit,netlist\n"
 ROWS = [{"name": "gain", "figure": "function.current_gain", "min": 9.7, "max": 10.3, "unit": "A/A"},
         {"name": "agreement", "figure": "model.err_pct", "max": 2.0, "unit": "%"},
-        {"name": "offset", "figure": "dc.offset_mv", "min": -6, "max": 6, "unit": "mV"}]
+        {"name": "offset", "figure": "dc.offset_mv", "min": -6, "max": 6, "unit": "mV"},
+        {"name": "spread", "figure": "dc.offset_mv", "min": -6, "max": 6, "unit": "mV", "samples": 20,
+         "statistic": "3sigma"}]
 
 
 def write_values(tmp_path, lines):
@@ -35,11 +37,19 @@ def test_mismatch_runs_and_views(tmp_path):
     offset = next(line for line in table if line.startswith("| offset"))
     assert "| -1.5 | -1.5 … 2.5 | 2.5 |" in offset
     assert "2 mismatch runs at tt" in offset
-    assert "transistors: core extracted, rest schematic" in offset
+    assert "transistors, core extracted" in offset
     agreement = next(line for line in table if line.startswith("| agreement"))
     assert "model, fitted" in agreement
     gain = next(line for line in table if line.startswith("| gain"))
     assert "not measured" in gain
+
+
+def test_statistic_rows_give_their_two_bounds(tmp_path):
+    lines = ["spread,\"tt, 3sigma of 20 samples\",-2.5,mV,schematic",
+             "spread,\"tt, 3sigma of 20 samples\",3.5,mV,schematic"]
+    spread = next(line for line in summary_lines(tmp_path, lines) if line.startswith("| spread"))
+    assert spread.startswith("| spread | mV | -2.5 |  | 3.5 |")
+    assert "mean less and plus 3sigma of 20 mismatch runs at tt" in spread
 
 
 def test_unknown_corner_fails(tmp_path):

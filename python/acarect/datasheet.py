@@ -49,7 +49,10 @@ def value_text(values):
 
 
 def read_values(source):
-    """Values of each row by (row, corner) and by (row, "samples", corner), and each row's netlist labels."""
+    """Values by (row, corner), (row, "samples", corner) and (row, "statistic", corner), and netlist labels.
+
+    A row with a statistic gives two values per corner, the mean less and plus the statistic.
+    """
     values = defaultdict(list)
     netlists = defaultdict(set)
     with Path(source).open() as handle:
@@ -58,7 +61,12 @@ def read_values(source):
             corner = where.split()[0].rstrip(",")
             if corner not in CORNERS:
                 raise DatasheetError(f"unknown corner in '{where}'")
-            key = (record["row"], "samples", corner) if "sample" in where else (record["row"], corner)
+            if " of " in where and where.endswith("samples"):
+                key = (record["row"], "statistic", corner)
+            elif "sample" in where:
+                key = (record["row"], "samples", corner)
+            else:
+                key = (record["row"], corner)
             values[key].append(float(record["value"]))
             netlists[record["row"]].add(record["netlist"])
     if not values:
@@ -66,10 +74,10 @@ def read_values(source):
     return values, netlists
 
 
-def view_text(row, drawn, schematic):
+def view_text(row, drawn):
     if row["figure"].startswith("model."):
         return "model, fitted to this corner's transistors"
-    return f"transistors: {drawn} extracted, {schematic} schematic"
+    return f"transistors, {drawn} extracted"
 
 
 def characteristics(chain, values, netlists, drawn, schematic):
@@ -86,7 +94,8 @@ def characteristics(chain, values, netlists, drawn, schematic):
     for row in spec_rows(chain):
         name = row["name"]
         cells = [value_text(values[(name, corner)]) if values[(name, corner)] else "" for corner in CORNERS]
-        sampled = [value for corner in CORNERS for value in values[(name, "samples", corner)]]
+        sampled = [value for corner in CORNERS for kind in ("samples", "statistic")
+                   for value in values[(name, kind, corner)]]
         sampled_text = value_text(sampled) if sampled else ""
         if not any(cells) and not sampled:
             cells[0] = "not measured"
@@ -108,7 +117,10 @@ def summary(rows, values, drawn, schematic):
         corner_values = {corner: values[(name, corner)] for corner in CORNERS if values[(name, corner)]}
         sampled = {corner: values[(name, "samples", corner)] for corner in CORNERS
                    if values[(name, "samples", corner)]}
-        every = [value for group in (*corner_values.values(), *sampled.values()) for value in group]
+        statistic = {corner: values[(name, "statistic", corner)] for corner in CORNERS
+                     if values[(name, "statistic", corner)]}
+        every = [value for group in (*corner_values.values(), *sampled.values(), *statistic.values())
+                 for value in group]
         label = f"{name} (stretch)" if row.get("stretch") else name
         if not every:
             lines.append(f"| {label} | {row.get('unit', '')} | | not measured | | {limit_text(row)} | | |")
@@ -120,9 +132,12 @@ def summary(rows, values, drawn, schematic):
             runs.append(", ".join(corner_values))
         for corner, group in sampled.items():
             runs.append(f"{len(group)} mismatch runs at {corner}")
+        for corner in statistic:
+            runs.append(f"mean less and plus {row.get('statistic', 'the statistic')} of "
+                        f"{row.get('samples', '')} mismatch runs at {corner}")
         lines.append(f"| {label} | {row.get('unit', '')} | {min(every):.4g} | {typical_text} | "
                      f"{max(every):.4g} | {limit_text(row)} | {'; '.join(runs)} | "
-                     f"{view_text(row, drawn, schematic)} |")
+                     f"{view_text(row, drawn)} |")
     return "\n".join(lines) + "\n"
 
 

@@ -43,7 +43,8 @@ the corners) and the output cannot source current while the mirror is still comi
 
 ## Results
 
-Every figure is from the whole sign-off run `signoff run signoff/acarect.toml` of this revision, at
+Every figure is from the whole sign-off run of this revision (`signoff run signoff/acarect.toml
+--release`, which runs every check of a whole run under the release bars), at
 the three corners tt (1.8 V, 27 °C), ss_cold (ss, 1.71 V, −40 °C) and ff_hot (ff, 1.98 V, 85 °C), with
 rect_core from its extracted layout (capacitance only) and bias, core_support, dda and rret from
 their schematics with estimated wire loads. The worst value over the corners is given.
@@ -65,15 +66,17 @@ doc/characteristics.md has every row at every corner.
 | power-down current | ≤ 200 nA | 20.6 nA | ff_hot |
 | phase margin, main loop at +50 / −50 mV | ≥ 50° | 72.7° / 59.3° | ff_hot |
 | phase margin, sensor_p / sensor_n loop | ≥ 50° | 69.3° (ss_cold) / 67.8° (ff_hot) | |
+| model against transistors at ±50 mV | ≤ 2 % | 0.17 % | ff_hot |
 | 1 kHz sine mean (stretch) | 6.3063 … 6.4337 µA | 6.427 µA | tt |
 | common-mode sensitivity (stretch) | ≤ 0.5 % | 0.17 % | ff_hot |
+| 100 ms bridge record's charge, model (stretch) | ≤ 2 % | +1.4 % / −7.7 % / +14.4 %, missed at ss_cold and ff_hot | tt / ss_cold / ff_hot |
 
 The project's own rows, in the same run:
 
 | row | limit | worst | where |
 |---|---|---|---|
 | wake-up to 1 % at −100 mV | ≤ 20 µs | 14.8 µs | ss_cold |
-| least output from release (or the supply ramp) to settled | ≥ −10 nA | −75 nA for about 5 ns, missed | tt |
+| least output from release (or the supply ramp) to settled | ≥ −10 nA | −75 nA, below −10 nA for up to 1.1 µs, missed | tt |
 | current drawn from VRET in power-down | ≤ 20 nA | 0.13 nA | ff_hot |
 | pedestal at Vid = 0 | 0 … 100 nA | 95.6 nA | ff_hot |
 | least output within ±2 mV, each of 20 mismatch runs | ≥ 0 | 0.84 nA / −0.02 nA, missed | tt / ss_cold |
@@ -87,31 +90,66 @@ The project's own rows, in the same run:
 netlists/rect_core.sp and extraction, and the 1:1 mirror's ratio through the extracted core
 (0.09 % worst, ss_cold); it ends SIGNOFF PASS, and its planted layout fault is caught.
 
-Not met yet, and listed in signoff/pending with their best figures: the model's agreement (the model
-is not built); the pedestal's spread at ss_cold (mean − 3σ and one run of 20 at −0.02 nA); and the
-output's short negative spikes at power-down release and start-up, −75 nA for about 5 ns, where the
-previous revision sourced 0.92 µA for 6 µs. The crossings outside the sign-off corners are in
-doc/crossings.md (`make crossings`); two of their misses are listed too.
+Not met, and listed in signoff/pending with their best figures; each of these rows names three
+attempt records in doc/attempts/ (out_of_reach in signoff/acarect.toml), and doc/failures.md has the
+rest: the pedestal's spread at ss_cold (mean − 3σ −13.5 nA, and one run of 20 at
+−0.02 nA); and the output's negative dip at power-down release and start-up, −75 nA and below
+−10 nA for 0.3 to 1.1 µs (8 to 34 fC), where the previous revision sourced 0.92 µA for 6 µs. The
+crossings outside the sign-off corners are in doc/crossings.md (`make crossings`); two of their
+misses are listed too. The stretch row record_charge gates nothing: its misses at ss_cold and
+ff_hot are the untrimmed gain, which follows the resistor.
 
-![Transfer at typical](doc/transfer_tt.png)
+Release runs of this revision, their last lines:
+
+    signoff run signoff/rect_core.toml --release
+    SIGNOFF PASS rect_core: 6 passed; not applicable: lef, rebuilt, goals
+
+    signoff run signoff/acarect.toml --release
+    SIGNOFF OPEN acarect (not signed off): 2 passed; open: spec; not applicable: logic, liberty, arcs, reference, rebuilt, goals
+
+The acarect run is open on the four rows above (pedestal_3sigma, pedestal_mismatch_cold,
+wake_no_source, startup_no_source), each out of reach with its attempts; every other row is met, the
+planted faults are caught and the locked files match. It is not signed off.
+
+The model rows come from the model bench (python/acarect/model_bench.py): at each corner it
+simulates the transistor circuit once, fits the Verilog-A model's parameters (doc/datasheet.md
+lists them), runs the model at the same levels and compares the output at ±50 mV, then runs the
+100 ms bridge record of tests/cases/ on the model.
+
+Planted faults, each a patch in tests/faults/ applied by the sign-off to a copy:
+
+| fault | caught by | figures |
+|---|---|---|
+| Miller nulling resistor of the dda shorted | pm_main_neg | 42.6° at tt |
+| 1:1 mirror's copy cascode with its gate on VSS instead of vcp (schematic and layout) | sensor_p_ratio | 1.06 / 1.92 / 0.88 % at tt / ss_cold / ff_hot; the model bench's g₊ moves from 100.29 to 101.92 µS and I0 from 71 to 123 nA at tt |
+| PF's n-well tied to VDD instead of X (layout, signoff/rect_core.toml) | lvs | |
+
+![Transfer and its error at three corners](doc/transfer.png)
 
 ![rect_core layout](doc/rect_core_layout.png)
 
 ## Using it
 
-The project needs ngspice 45, the SKY130 kit under `$PDK_ROOT`, Magic, Netgen and KLayout, Python 3.11
+The project needs ngspice 45, OpenVAF (with a linker, ld), the SKY130 kit under `$PDK_ROOT`, Magic, Netgen and KLayout, Python 3.11
 with NumPy, Matplotlib, gdstk and pytest, GNU make, and `signoff`, the project's sign-off tool. Only a
 last line of `SIGNOFF PASS` from `signoff run` means signed off; `SIGNOFF OPEN` means that everything
 that failed is on the pending list.
 
-    make typical    # the whole circuit at typical: prints its transfer, writes doc/transfer_tt.png
+    make typical    # the whole circuit at typical: prints its transfer, writes build/typical/transfer_tt.png
     make test       # pytest, then the layout and the whole sign-off run of both configurations (what CI runs)
 
 Other targets: `make unit` (pytest only), `make layout` (build/gds/rect_core.gds), `make signoff`
 (layout and sign-off only), `make layout-plot` (doc/rect_core_layout.png), `make crossings` (the
 crossing corners, doc/crossings.md), `make tables` (the gm/ID tables), `make datasheet`
-(doc/characteristics.md from the last whole sign-off run), `make cases` (the dc bench at ss_cold on
-a copy with dda tail A drawn 2 % wide, tests/cases/README.md).
+(doc/characteristics.md and the datasheet's table from the last whole sign-off run), `make curves`
+(the datasheet's PNGs from the last whole sign-off run and three burst runs), `make model`
+(build/model/acarect.osdi), `make cases` (the dc bench at ss_cold on a copy with dda tail A drawn
+2 % wide, tests/cases/README.md).
+
+The model is an OSDI device: load it with `osdi build/model/acarect.osdi` in ngspice's .spiceinit
+and instantiate `Nacarect VDD VSS INP INN VRET IREF PD IOUT acarect_model` with
+`.model acarect_model acarect g_pos=... g_neg=...`; each corner's fitted card is
+build/signoff/acarect/spec/model/CORNER/parameters.spice after a whole run.
 
 ## Files
 
@@ -119,10 +157,11 @@ a copy with dda tail A drawn 2 % wide, tests/cases/README.md).
 |---|---|
 | netlists/ | bias, dda, rect_core, core_support, rret and the top acarect.sp; estimated wire loads of the undrawn blocks in netlists/wires/ |
 | layout/ | rect_core.py, the gdstk script that draws rect_core |
+| model/ | acarect.va, the Verilog-A model |
 | benches/ | ngspice decks of every row and one short bench per block |
-| python/acarect/ | gm/ID tables, measurement code, the dc staircase generator, plots, the datasheet table, the crossings table, the layout picture |
+| python/acarect/ | gm/ID tables, measurement code, the dc staircase generator, the model bench and its fit, plots and curves, the datasheet tables, the crossings table, the layout picture |
 | tables/ | gm/ID tables (generated by python/acarect/gmid.py) |
 | signoff/ | the locked limits, the sign-off configurations (acarect, rect_core) and the pending list |
 | crossings/ | the configuration of the crossing corners, outside the sign-off |
-| tests/ | pytest cases; own inputs in tests/cases/; the planted faults in tests/faults/ |
+| tests/ | pytest cases; own inputs in tests/cases/ (the 100 ms bridge record and its generator among them); the planted faults in tests/faults/ |
 | doc/ | datasheet, characteristics, crossings, design review, failures |

@@ -1,15 +1,41 @@
 # acarect datasheet
 
 acarect converts a bridge voltage of ±100 mV into a rectified sink current of 100 µS, 10 µA at full
-scale, into a load held at 0.5 V. It runs from 1.71 to 1.98 V over −40 to 85 °C on SKY130 and takes
-a 1 µA reference current and a 0.8 V return voltage from the microcontroller.
+scale, into a load held at 0.5 V: the integrator of a microcontroller's charge-balancing converter.
+It runs from 1.71 to 1.98 V over −40 to 85 °C on SKY130, takes a 1 µA reference current and a 0.8 V
+return voltage from the microcontroller, and is woken by firmware for short bursts.
 
-All figures here are from the whole sign-off run (`signoff run signoff/acarect.toml`) of this
-revision, with rect_core from its extracted layout (capacitance only) and the other blocks from their
-schematics with estimated wire loads; G's settled values are printed by its dc bench, and the burst
-figures come from `signoff sim signoff/acarect.toml burst --corner C` at each corner, which the whole
-run leaves out because no row uses them. The whole table of rows, at every corner and over the mismatch runs, is
-doc/characteristics.md, generated from the same run.
+Unless a line says otherwise, figures come from the whole sign-off run of this revision
+(`signoff run signoff/acarect.toml --release`), with rect_core from its extracted layout
+(capacitance only) and bias, core_support, dda and rret from their schematics with estimated wire
+loads. The burst figures come from `signoff sim signoff/acarect.toml burst --corner C` at each
+corner, which the whole run leaves out because no row uses them. Model figures come from the model
+bench of the same run: the Verilog-A model with parameters fitted to that corner's transistors.
+
+## Pins
+
+| pin | range | function |
+|---|---|---|
+| VDD, VSS | 1.71 … 1.98 V, 0 V | supply |
+| INP, INN | common mode 0.85 … 1.0 V, Vid = V(INP) − V(INN) within ±100 mV | bridge input, gates only |
+| VRET | 0.8 V | return of the 100 kΩ gain resistor; carries Vid/R |
+| IREF | 1 µA into the pin, about 0.66 V | reference current |
+| PD | CMOS, high = power-down | power-down |
+| IOUT | 0.5 V | sinks 10·\|Vid\|/R plus the pedestal |
+
+## Operating conditions
+
+| quantity | min | typ | max |
+|---|---|---|---|
+| supply | 1.71 V | 1.8 V | 1.98 V |
+| temperature | −40 °C | 27 °C | 85 °C |
+| bridge common mode | 0.85 V | 0.925 V | 1.0 V |
+| bridge voltage Vid | −100 mV | | +100 mV |
+| bridge source resistance, each leg | | 1 kΩ | |
+| IOUT load voltage | | 0.5 V | |
+| IOUT load capacitance (the integrator's) | | 10 pF | |
+
+Only a 0.5 V load has been simulated; the output's compliance at other voltages is not characterised.
 
 ## Operation
 
@@ -17,31 +43,64 @@ The output follows
 
     IOUT = 10 · |Vid − Vos| / R + I0
 
-with R the 100 kΩ res_high_po resistor between the internal node X and VRET. Both polarities use the
-same resistor, so the halves match to within the mirrors' errors while the absolute gain follows R
-(about ±14 % over the kit's resistor corners). Neither gain nor offset is trimmed.
-
-| quantity | tt | ss_cold | ff_hot |
-|---|---|---|---|
-| current gain, IOUT over the resistor's current | 10.08 | 10.07 | 10.09 |
-| nonlinearity, worst half | 0.20 %FS | 0.16 %FS | 0.38 %FS |
-| slope match | −0.09 % | −0.06 % | −0.08 % |
-| pedestal I0 at Vid = 0 | 70 nA | 61 nA | 96 nA |
-| output at +2 mV / −2 mV | 258 / 260 nA | 229 / 234 nA | 284 / 300 nA |
-| the same, less the least output within ±2 mV | 188 / 189 nA | 168 / 173 nA | 188 / 205 nA |
-| G settled at −100 / +100 mV | 0.36 / 1.44 V | 0.13 / 1.49 V | 0.55 / 1.39 V |
+with R the 100 kΩ res_high_po resistor between the internal node X and VRET. Both polarities use
+the same resistor, so the halves match to within the mirrors' errors, while the absolute gain follows
+R: about −9 % at ss_cold and +13 % at ff_hot, where the kit's resistor corners are high and low.
+Neither gain nor offset is trimmed.
 
 I0 comes from removing ten copies of sensor_n's quiescent current about 5 % short, below the output
 cascodes, so the output is a sink at zero input. At ff_hot the followers NF and PF both carry a few
-nanoamperes at Vid = 0, which adds about 32 nA to I0 there. Over 20 mismatch runs the input offset
-has |mean| + 3σ = 3.2 mV at tt. The least output within ±2 mV is 0.84 … 125 nA at tt and
-−0.02 … 128 nA at ss_cold: in the one run whose removal exceeds its copy of the quiescent current,
-the output clips at zero near zero input instead of sourcing, which gives that part a dead zone of a
-few tenths of a millivolt. Its mean less 3σ is +1.0 nA at tt and −13.5 nA at ss_cold; both
-ss_cold rows are on the pending list. I0 adds to the mean of a rectified signal: for a 1 kHz,
-100 mV sine the mean output is 6.427 µA at tt, 0.9 % above 10 µA · 2/π.
+nanoamperes at Vid = 0, which adds about 32 nA to I0 there.
 
-![Transfer at typical](transfer_tt.png)
+## Electrical characteristics
+
+Each locked row of the specification, over the corners (tt, ss_cold, ff_hot) and the 20-run
+mismatch sets where the row has them; typ is the tt value. The project's own rows are in
+doc/characteristics.md, at every corner.
+
+<!-- characteristics: generated by python/acarect/datasheet.py (make datasheet); do not edit -->
+| row | unit | min | typ | max | limit | run | view |
+|---|---|---|---|---|---|---|---|
+| nonlinearity_pos | %FS | 0.1594 | 0.1984 | 0.376 | ≤ 2 | tt, ss_cold, ff_hot | transistors, rect_core extracted |
+| nonlinearity_neg | %FS | 0.1212 | 0.133 | 0.2322 | ≤ 2 | tt, ss_cold, ff_hot | transistors, rect_core extracted |
+| slope_match | % | -0.08948 | -0.08948 | -0.0623 | ≥ -1.5 and ≤ 1.5 | tt, ss_cold, ff_hot | transistors, rect_core extracted |
+| slope_match_mismatch | % | -0.7588 | -0.7588 … 1.502 | 1.502 | ≥ -3 and ≤ 3 | 20 mismatch runs at tt | transistors, rect_core extracted |
+| offset | mV | -2.564 |  | 3.152 | ≥ -6 and ≤ 6 | mean less and plus 3sigma of 20 mismatch runs at tt | transistors, rect_core extracted |
+| out_plus_2mv | nA | 228.9 | 258 | 284 | ≥ 150 | tt, ss_cold, ff_hot | transistors, rect_core extracted |
+| out_minus_2mv | nA | 233.9 | 259.8 | 300.3 | ≥ 150 | tt, ss_cold, ff_hot | transistors, rect_core extracted |
+| function_typical | uA | 10.08 | 10.08 … 10.1 | 10.1 | ≥ 9.5 and ≤ 10.5 | tt | transistors, rect_core extracted |
+| function | A/A | 10.07 | 10.07 … 10.08 | 10.09 | ≥ 9.7 and ≤ 10.3 | tt, ss_cold, ff_hot | transistors, rect_core extracted |
+| wakeup | us | 4.907 | 7.889 | 9.977 | ≤ 20 | tt, ss_cold, ff_hot | transistors, rect_core extracted |
+| startup | us | 7.838 | 8.274 | 8.274 | ≤ 20 | tt, ss_cold, ff_hot | transistors, rect_core extracted |
+| supply_current | uA | 43.55 | 43.55 … 45.49 | 45.49 | ≤ 120 | tt | transistors, rect_core extracted |
+| powerdown_current | nA | 0.06416 | 0.1363 | 20.65 | ≤ 200 | tt, ss_cold, ff_hot | transistors, rect_core extracted |
+| pm_main_pos | deg | 72.72 | 76.99 | 83.13 | ≥ 50 | tt, ss_cold, ff_hot | transistors, rect_core extracted |
+| pm_main_neg | deg | 59.26 | 61.18 | 63.42 | ≥ 50 | tt, ss_cold, ff_hot | transistors, rect_core extracted |
+| pm_sensor_p | deg | 69.31 | 71.12 … 75.67 | 76.25 | ≥ 50 | tt, ss_cold, ff_hot | transistors, rect_core extracted |
+| pm_sensor_n | deg | 67.82 | 68.03 … 83.62 | 83.63 | ≥ 50 | tt, ss_cold, ff_hot | transistors, rect_core extracted |
+| model_agreement | % | 0.03929 | 0.06197 … 0.09817 | 0.1709 | ≤ 2 | tt, ss_cold, ff_hot | model, fitted to this corner's transistors |
+| record_charge (stretch) | % | 1.41 | 1.41 | 14.45 | ≤ 2 | tt, ss_cold, ff_hot | model, fitted to this corner's transistors |
+| sine_mean (stretch) | uA | 6.427 | 6.427 | 6.427 | ≥ 6.3063 and ≤ 6.4337 | tt | transistors, rect_core extracted |
+| cm_sensitivity (stretch) | % | 0.1374 | 0.1459 … 0.1462 | 0.1683 | ≤ 0.5 | tt, ss_cold, ff_hot | transistors, rect_core extracted |
+<!-- end of characteristics -->
+
+Further figures of the same run:
+
+| quantity | tt | ss_cold | ff_hot | view |
+|---|---|---|---|---|
+| current gain, IOUT over the resistor's current | 10.08 | 10.07 | 10.09 | transistors |
+| pedestal I0 at Vid = 0 | 70 nA | 61 nA | 96 nA | transistors |
+| output at +2 / −2 mV | 258 / 260 nA | 229 / 234 nA | 284 / 300 nA | transistors |
+| G settled at −100 / +100 mV | 0.36 / 1.44 V | 0.13 / 1.49 V | 0.55 / 1.39 V | transistors |
+
+Over 20 mismatch runs the least output within ±2 mV is 0.84 … 125 nA at tt and −0.02 … 128 nA at
+ss_cold: in the one run whose removal exceeds its copy of the quiescent current, the output clips at
+zero near zero input instead of sourcing, which gives that part a dead zone of a few tenths of a
+millivolt. Its mean less 3σ is +1.0 nA at tt and −13.5 nA at ss_cold; both ss_cold rows are on the
+pending list. I0 adds to the mean of a rectified signal: for a 1 kHz, 100 mV sine the mean output
+is 6.427 µA at tt, 0.9 % above 10 µA · 2/π.
+
+![Transfer and its error at three corners](transfer.png)
 
 ## Power-down and wake-up
 
@@ -49,9 +108,9 @@ PD high turns every current off; the supply current is then 21 nA at ff_hot and 
 other corners, and the block draws 0.13 nA or less from VRET. After PD falls, the output is within
 1 % of its final value after the times below. On the way it overshoots: with +100 mV applied it
 peaks at about 27 µA 6.7 µs after release at tt (28 µA at ss_cold, 23 µA at ff_hot), because the
-dda drives G toward its rail before the sensors conduct. It never sources more than a few
-nanoamperes, apart from spikes of about −75 nA lasting some 5 ns when sensor_n's gate line comes up
-(a few femtocoulombs; the no-sourcing rows are on the pending list).
+dda drives G toward its rail before the sensors conduct. Between 2 and 3 µs after release (at once
+at ff_hot) it sources up to 75 nA for 0.3 to 1.1 µs, 8 to 34 fC, when sensor_n's gate line comes
+up; the no-sourcing rows are on the pending list.
 
 | quantity | tt | ss_cold | ff_hot | limit |
 |---|---|---|---|---|
@@ -61,11 +120,14 @@ nanoamperes, apart from spikes of about −75 nA lasting some 5 ns when sensor_n
 | charge short of an output that switched on at release, 40 µs, +100 / −100 mV | 28 / 55 pC | 39 / 68 pC | 16 / 29 pC | |
 | supply current at 0 / +100 mV | 43.6 / 45.5 µA | | | ≤ 120 µA at tt |
 
-In the product's use, bursts of 50 µs every 250 µs, the charge short of ten times the resistor's
-current over the burst is 2.7 / 6.7 / −0.3 % at +50 mV and 10.5 / 16.8 / 3.5 % at −50 mV
-(tt / ss_cold / ff_hot, worst of three bursts). The negative half wakes more slowly, since its
-output waits for G to slew from the top of its range. Firmware should start integrating 15 µs after
-release, or 20 µs to cover every corner, rather than count the whole burst.
+![Output after power-down release at three corners](wake.png)
+
+In bursts of 50 µs every 250 µs, the charge short of ten times the resistor's current over the
+burst is 2.7 / 6.7 / −0.3 % at +50 mV and 10.5 / 16.8 / 3.5 % at −50 mV (tt / ss_cold / ff_hot,
+worst of three bursts). The negative half wakes more slowly, since its output waits for G to slew
+from the top of its range.
+
+![Burst output at three corners](burst.png)
 
 ## Stability
 
@@ -73,7 +135,75 @@ Phase margins by Tian's method at the loop-break points, each at an operating po
 bench checks (loop error within ±1 mV, no drift in 20 µs of transient from it): main loop 72.7° or
 more at +50 mV and 59.3° or more at −50 mV, 54.6° or more at ±100 mV and 90.7° or more at ±5 mV;
 sensor_p's loop 69.3° or more and sensor_n's 67.8° or more at 5, 50 and 100 % of full scale. The
-worst corner of each is in doc/characteristics.md.
+main loop crosses 0 dB between 0.78 and 1.04 MHz at ±50 mV, and its least gain margin is 18.8 dB
+(ss_cold, +50 mV). The worst corner of each row is in doc/characteristics.md.
+
+![Main loop gain at +50 and −50 mV, three corners](loop_gain.png)
+
+## Behavioural model
+
+model/acarect.va (Verilog-A, compiled by OpenVAF) has the pins above and reads
+
+    IOUT = w · lowpass( g₊·max(v − Vos − Vdz, 0) + g₋·max(Vos − v − Vdz, 0) + I0 ),  v = V(INP) − V(INN)
+
+through one pole at the bandwidth, with w a first-order wake-up state (time constant t_wake while PD
+is low, 50 ns while it is high), the supply current ipd + w·(idd − ipd), the return current
+w·(v − Vos)/r_ret out of VRET, and IREF as a resistor. A negative Vdz means that the halves overlap.
+The model bench (`model` in signoff/acarect.toml, python/acarect/model_bench.py) fits the parameters at
+each corner from one transient of the transistor circuit: a settled staircase of ±5 … ±100 mV
+(±50 mV left out), 0 mV, power-down and release at +50 mV, and 5 mV steps at ±50 mV. It then runs
+the model at the same levels and compares the settled output at ±50 mV.
+
+| parameter | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| g₊ | 100.29 µS | 91.24 µS | 113.26 µS |
+| g₋ | 100.39 µS | 91.31 µS | 113.38 µS |
+| Vos | 0.035 mV | 0.018 mV | 0.080 mV |
+| Vdz | 0.20 mV | 0.19 mV | 0.36 mV |
+| I0 | 70.9 nA | 63.1 nA | 94.4 nA |
+| bandwidth (63 % of a 5 mV step) | 340 kHz | 377 kHz | 311 kHz |
+| t_wake (1 % settling at +50 mV over ln 100) | 1.61 µs | 1.96 µs | 1.07 µs |
+| idd / ipd | 43.6 µA / 0.14 nA | 42.6 µA / 0.06 nA | 44.4 µA / 20.6 nA |
+| r_ret | 99.9 kΩ | 109.7 kΩ | 88.6 kΩ |
+| model against transistors at +50 / −50 mV | 0.06 / 0.10 % | 0.04 / 0.07 % | 0.13 / 0.17 % |
+
+The model carries no mismatch, so Vos is the systematic offset only (the mismatch runs give
+|mean| + 3σ = 3.15 mV), and the first-order wake-up has none of the transistors' overshoot: use it for
+charge over whole bursts and long records, not for the first 20 µs after release.
+
+**Bridge record.** tests/cases/bridge_record.txt (written by tests/cases/bridge_record.py with a fixed
+seed) holds 100 ms of bridge voltage: two slow tones and a random-walk drift, −84 … +80 mV with four
+zero crossings, and 200 bursts of 70 µs every 500 µs. The model runs it into 0.5 V, and the charge
+delivered from 20 µs after each release to the burst's end is compared with 100 µS·|Vid| over the
+same windows (stretch row record_charge, ≤ 2 %): +1.4 % at tt, −7.7 % at ss_cold and +14.4 % at
+ff_hot. The corners' error is the untrimmed gain, which follows the resistor; at tt it is the
+pedestal, 71 nA against a mean output of 4.7 µA (the same windows through the static formula give
++1.42 % with I0 and −0.10 % without).
+
+## Application notes
+
+**Connecting IOUT.** IOUT sinks current from the integrator's summing node, which the converter's
+amplifier holds near 0.5 V. Connect it directly; the benches load it with 1 kΩ and 10 pF. The
+output is a magnitude: the sign of Vid is not in IOUT, so a converter that needs it measures it
+separately. I0 flows at any input, 61 … 96 nA over the corners. A zero-input count (bridge
+excitation off) reads I0 + 10·|Vos|/R; subtracting it removes I0 and leaves the offset as an error
+of 0 to 2·|Vos| in |Vid|, depending on the polarity.
+
+**Bursts.** Hold PD high between conversions: the block then draws 21 nA or less. After PD falls
+the output settles to 1 % within 10.0 µs with a positive input and 14.8 µs with a negative one at
+the worst corner, and overshoots to nearly three times its final value on the way. Start counting
+the integrator's charge 20 µs after release and stop when PD rises; the record above and the model
+assume that timing. A 70 µs burst every 500 µs draws about 44 µA × 14 % ≈ 6.2 µA on average.
+
+**Gain and offset.** Both are untrimmed. The current gain, IOUT over the resistor's current, is
+10.07 … 10.09 at every corner, so nearly all of the absolute gain error is the resistor's value:
+g₊ = 91.2 µS at ss_cold and 113.3 µS at ff_hot against 100 µS. The offset is 3.15 mV as
+|mean| + 3σ of 20 mismatch runs at tt, and the halves' slopes match within −0.76 … +1.50 % over the
+same runs. The later production gain trim against an on-chip reference resistor would enter at the
+gain resistor: the ratio of rret to a reference res_high_po resistor, measured once, gives the gain
+to the precision of the 10:1 current gain, and the trim would then either scale the count in
+firmware or select a tap of rret, with the dda's pair B sensing X at the chosen tap so that no
+switch resistance counts.
 
 ## Layout
 

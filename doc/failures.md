@@ -176,6 +176,21 @@ The rows stay on the pending list with these figures.
 - **Sawtooth on the return current.** Trapezoidal integration rang on i(vretm) after each large
   step. Fix: method=gear in the sign-off's [spice] options.
 
+## Model
+
+- **The model bench's transistor run stopped at ss_cold**: "Fatal: Pclm = −0.0088 is not
+  positive" for a pshort bin of the kit's ss models. The sign-off's own decks run with ngspice's
+  model check off; the bench's own .spiceinit did not. Fix: the bench writes `set ng_nomodcheck`
+  into the .spiceinit of its run folder.
+- **The model was not found** ("Unable to find definition of model") with `pre_osdi` in the
+  .spiceinit: ngspice 45 knows no such command there. Fix: `osdi PATH` in the .spiceinit.
+- **OpenVAF exits 0 without a linker**, leaving object files and no .osdi. Fix: the bench and
+  `make model` check that the .osdi exists, and .ci/run installs binutils.
+- **The pedestal read at 0 V is wrong when 0 V lies on a half.** With an offset beyond the dead
+  zone the output at 0 V is a point of one branch, and the fit then turns the offset into a dead
+  zone. The bench runs without mismatch, where the offset is under 0.1 mV, and the fit now fails
+  unless 0 V lies 10 µV or more inside both edges of the dead zone (pytest case).
+
 ## Known behaviour, not fixed
 
 - For small inputs G crosses the gate gap at about Vid/(R·C_GX), so the zero crossing is slow. The dc
