@@ -19,7 +19,7 @@ def write_values(tmp_path, lines):
 
 def summary_lines(tmp_path, lines):
     values, _ = datasheet.read_values(write_values(tmp_path, lines))
-    return datasheet.summary(ROWS, values, "core", "rest").splitlines()
+    return datasheet.summary(ROWS, values, "core").splitlines()
 
 
 def test_min_typ_max_over_corners_in_both_orders(tmp_path):

@@ -177,9 +177,7 @@ def test_compare_signs_and_sizes():
 # RECORD
 
 def test_burst_windows_and_charges():
-    pd_time = [0, 100e-6, 100.01e-6, 170e-6, 170.01e-6, 600e-6, 600.01e-6, 670e-6, 670.01e-6, 1e-3]
-    pd_level = [1, 1, 0, 0, 1, 1, 0, 0, 1, 1]
-    windows = fit.burst_windows(pd_time, pd_level, 20e-6)
+    windows = fit.burst_windows([(100e-6, 170e-6), (600e-6, 670e-6)], 20e-6, 10e-9, 1e-3)
     assert len(windows) == 2
     assert windows[0] == pytest.approx((120.01e-6, 170e-6))
     time = np.linspace(0, 1e-3, 1001)
@@ -191,7 +189,7 @@ def test_burst_windows_and_charges():
 
 def test_record_ending_in_a_burst_fails():
     with pytest.raises(MeasureError):
-        fit.burst_windows([0, 1e-4, 2e-4], [1, 0, 0], 20e-6)
+        fit.burst_windows([(1e-4, 2e-4)], 20e-6, 10e-9, 2e-4)
 
 
 def test_committed_record_is_its_generator_output(tmp_path):

@@ -106,7 +106,7 @@ def characteristics(chain, values, netlists, drawn, schematic):
     return "\n".join(lines) + "\n"
 
 
-def summary(rows, values, drawn, schematic):
+def summary(rows, values, drawn):
     """Min, typical and max of each row over the corners and the mismatch runs, with its run and view."""
     lines = [
         "| row | unit | min | typ | max | limit | run | view |",
@@ -162,7 +162,7 @@ def main():
         schematic = ", ".join(sorted(set(chain[0][1]["library"]["cells"]) - set(drawn_list)))
         target.write_text(characteristics(chain, values, netlists, drawn, schematic))
         locked = chain[-1][1].get("spec", [])
-        datasheet.write_text(replace_section(datasheet.read_text(), summary(locked, values, drawn, schematic)))
+        datasheet.write_text(replace_section(datasheet.read_text(), summary(locked, values, drawn)))
     except (DatasheetError, OSError, KeyError, ValueError) as error:
         sys.exit(f"datasheet.py: {error}")
 

@@ -202,22 +202,13 @@ def compare(transistor, model, segments):
 
 # RECORD
 
-def burst_windows(time, pd, settle):
-    """Integration windows (from, to): each PD-low stretch less its first settle seconds."""
-    time, pd = np.asarray(time, float), np.asarray(pd, float)
-    low = pd < 0.5
+def burst_windows(bursts, settle, edge, stop):
+    """Integration windows (from, to): each burst (release, end) less its PD edge and first settle seconds."""
     windows = []
-    index = 0
-    while index < len(low):
-        if not low[index]:
-            index += 1
-            continue
-        start = index
-        while index < len(low) and low[index]:
-            index += 1
-        if index == len(low):
+    for release, end in bursts:
+        if end >= stop:
             raise MeasureError("the record ends inside a burst")
-        begin, end = time[start] + settle, time[index - 1]
+        begin = release + edge + settle
         if begin < end:
             windows.append((float(begin), float(end)))
     if not windows:
