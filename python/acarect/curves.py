@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from measure import (MeasureError, column, loop_gain, mean_between, read_columns, scale_column,  # noqa: E402
+from measure import (MeasureError, column, loop_columns, mean_between, read_columns, scale_column,  # noqa: E402
                      settled_transfer)
 
 CORNERS = ("tt", "ss_cold", "ff_hot")
@@ -84,9 +84,7 @@ def loop_curve(path):
     """Tian loop gain of a loop_*.dat: frequency (Hz), |T| (dB) and phase (deg, unwrapped from the lowest frequency)."""
     data = read(path)
     try:
-        frequency = scale_column(data, "frequency")
-        probe = [column(data, name, real=False) for name in ("v_inj_v", "v_inj_i", "i_inj_v", "i_inj_i")]
-        gain = loop_gain(*probe)
+        frequency, gain = loop_columns(data)
     except MeasureError as error:
         raise CurvesError(str(error)) from None
     if np.any(frequency <= 0) or np.any(np.diff(frequency) <= 0):

@@ -315,6 +315,13 @@ def loop_gain(v_inj_v, v_inj_i, i_inj_v, i_inj_i):
     return gain
 
 
+def loop_columns(data):
+    """Frequency and loop gain of a file of the two Tian runs, columns v_inj_v, v_inj_i, i_inj_v, i_inj_i."""
+    frequency = scale_column(data, "frequency")
+    probe = [column(data, name, real=False) for name in ("v_inj_v", "v_inj_i", "i_inj_v", "i_inj_i")]
+    return frequency, loop_gain(*probe)
+
+
 def loop_margins(frequency, gain):
     """Unity-gain frequency and phase margin at the last 0 dB crossing, and the gain at the lowest frequency.
 
@@ -380,10 +387,7 @@ def measure(arguments):
         value = mean_between(time, column(data, arguments.column), arguments.start, arguments.stop)
         return {arguments.name: arguments.factor * value}
 
-    frequency = scale_column(data, "frequency")
-    probe = [column(data, name, real=False)
-             for name in ("v_inj_v", "v_inj_i", "i_inj_v", "i_inj_i")]
-    figures = loop_margins(frequency, loop_gain(*probe))
+    figures = loop_margins(*loop_columns(data))
     return {named(figure, arguments.name): value for figure, value in figures.items()}
 
 
