@@ -3,13 +3,33 @@ PYTHON_EXE ?= /opt/eda/bin/python3
 CONFIG := signoff/acarect.toml
 CORE_CONFIG := signoff/rect_core.toml
 
-.PHONY: typical test unit signoff datasheet cases crossings tables layout layout-plot model curves clean
+.PHONY: typical test setup unit kitlib signoff datasheet cases crossings tables layout layout-plot model curves clean
 
-typical:
+typical: setup layout
 	signoff sim $(CONFIG) dc --corner tt --samples 0 --out build/typical
 	$(PYTHON) python/acarect/plot.py build/typical/spec/dc/tt/dc.dat build/typical/transfer_tt.png
 
-test: unit signoff
+test: setup unit kitlib signoff
+
+# pip runs only when an import fails, so a machine that has the packages needs no network
+setup:
+	$(PYTHON) -c "import numpy, matplotlib, pytest, gdstk" 2>/dev/null || $(PYTHON) -m pip install --quiet numpy matplotlib pytest gdstk
+	$(PYTHON) -c "import numpy, matplotlib, pytest, gdstk"
+
+KITLIB := build/kitlib
+KIT_LIBRARY = $(PDK_ROOT)/sky130A/libs.tech/ngspice/sky130.lib.spice
+
+# ngspice expands no environment variable in a deck, so the library's path goes into kit.inc in the
+# run folder, and the start-up file there points ngspice at the project for the deck's includes
+kitlib:
+	test -n "$(PDK_ROOT)" && test -f $(KIT_LIBRARY)
+	rm -rf $(KITLIB)
+	mkdir -p $(KITLIB)
+	echo ".lib $(KIT_LIBRARY) tt" > $(KITLIB)/kit.inc
+	printf 'set num_threads=1\nsetcs sourcepath = ( $$sourcepath %s )\n' "$(CURDIR)" > $(KITLIB)/.spiceinit
+	cd $(KITLIB) && SPICE_USERINIT_DIR=. ngspice -b $(CURDIR)/benches/kitlib.sp > kitlib.log 2>&1 || { tail -20 kitlib.log; exit 1; }
+	grep -E '^(iout_(pos|neg)_ua|current_gain_(pos|neg)) = ' $(KITLIB)/kitlib.log
+	test $$(grep -cE '^iout_(pos|neg)_ua = [0-9.]+e[-+][0-9]+$$' $(KITLIB)/kitlib.log) = 2
 
 unit:
 	$(PYTHON) -m pytest -q tests
@@ -23,10 +43,9 @@ signoff: layout
 datasheet:
 	$(PYTHON) python/acarect/datasheet.py $(CONFIG) build/signoff/acarect/spec/values.csv doc/characteristics.md doc/datasheet.md
 
-# the burst bench has no row, so the whole run leaves it out
-curves: layout
-	for corner in tt ss_cold ff_hot; do signoff sim $(CONFIG) burst --corner $$corner --samples 0 --out build/curves/burst_$$corner || exit 1; done
-	$(PYTHON) python/acarect/curves.py build/signoff/acarect doc --burst build/curves/burst_tt build/curves/burst_ss_cold build/curves/burst_ff_hot
+# from the whole run, which holds the dc, wake, loop and burst benches at every corner
+curves:
+	$(PYTHON) python/acarect/curves.py build/signoff/acarect doc
 
 CASE := build/cases/tail_a_plus_2pct
 

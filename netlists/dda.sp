@@ -1,7 +1,7 @@
 .subckt dda VDD VSS INP INN X VRET G pd pdb ibn ibp
 
 * NMOS BIAS
-* Every ratio is made of identical units, repeated with m or as fingers of the unit width,
+* Every ratio is made of identical units, as separate instances, fingers or m copies of the unit,
 * because the kit's width dependence moves a ratio made by width alone by several percent.
 XMnb ibn ibn VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ ibn diode, 1 uA unit, gm/ID 13 at L=8, tt table: 0.25 uA/um
 * nbf gets two units so that its 8 pF of folding-source gates charges in a few microseconds
@@ -18,25 +18,50 @@ XMpfs pfs pd VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 p
 XMpc nbpc nbpc VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ cascode bias, gm/ID 4 at L=4, tt table: 1.6 uA/um, folding source Vsd 0.4..0.5 V
 
 * INPUT PAIRS
+* After power-down entry the tails are off and the pairs charge their common-source nodes (and the
+* p-wells tied to them) in weak inversion: the supply current decays as about 0.35 pC over the time
+* since entry at tt.
 * Each pair is a multi-tanh doublet of two sub-pairs with 6:1 widths and separate tails.
 * In weak inversion the ratio offsets the sub-pairs by +-nUt ln 6, which holds the pair's Gm
 * at +-100 mV between 0.86 (ss_cold) and 1.03 (ff_hot) of its Gm at balance, peak 1.10.
 * Bodies sit on the sub-pair sources in isolated p-wells, so pair A (0.85..1.0 V) and pair B
 * (0.8 V) keep the same slope factor and the same transfer shape.
 * INN and X steer into f1, INP and VRET into f2, so G rises with INP and falls with X.
-XMa1p f2 INP sa1 sa1 sky130_fd_pr__nfet_01v8_lvt w=216 l=4 nf=6 ad=62.64 as=62.64 pd=218.32 ps=290.32 $ six fingers of XMa1n, gm/ID 25 at L=4, tt table: 0.016 uA/um
+* The wide side of each sub-pair is six instances of the unit, never one device of six fingers,
+* because the kit's binned library picks a model by an instance's whole width and has none above 100 um.
+XMa1p1 f2 INP sa1 sa1 sky130_fd_pr__nfet_01v8_lvt w=36 l=4 ad=10.44 as=10.44 pd=72.58 ps=72.58 $ unit of XMa1n, six for the 6:1 ratio, gm/ID 25 at L=4, tt table: 0.016 uA/um
+XMa1p2 f2 INP sa1 sa1 sky130_fd_pr__nfet_01v8_lvt w=36 l=4 ad=10.44 as=10.44 pd=72.58 ps=72.58
+XMa1p3 f2 INP sa1 sa1 sky130_fd_pr__nfet_01v8_lvt w=36 l=4 ad=10.44 as=10.44 pd=72.58 ps=72.58
+XMa1p4 f2 INP sa1 sa1 sky130_fd_pr__nfet_01v8_lvt w=36 l=4 ad=10.44 as=10.44 pd=72.58 ps=72.58
+XMa1p5 f2 INP sa1 sa1 sky130_fd_pr__nfet_01v8_lvt w=36 l=4 ad=10.44 as=10.44 pd=72.58 ps=72.58
+XMa1p6 f2 INP sa1 sa1 sky130_fd_pr__nfet_01v8_lvt w=36 l=4 ad=10.44 as=10.44 pd=72.58 ps=72.58
 XMa1n f1 INN sa1 sa1 sky130_fd_pr__nfet_01v8_lvt w=36 l=4 ad=10.44 as=10.44 pd=72.58 ps=72.58 $ W*L 144 per unit, 0.35 mV sigma per doublet
 XMa2p f2 INP sa2 sa2 sky130_fd_pr__nfet_01v8_lvt w=36 l=4 ad=10.44 as=10.44 pd=72.58 ps=72.58
-XMa2n f1 INN sa2 sa2 sky130_fd_pr__nfet_01v8_lvt w=216 l=4 nf=6 ad=62.64 as=62.64 pd=218.32 ps=290.32
-XMb1x f1 X sb1 sb1 sky130_fd_pr__nfet_01v8_lvt w=216 l=4 nf=6 ad=62.64 as=62.64 pd=218.32 ps=290.32
+XMa2n1 f1 INN sa2 sa2 sky130_fd_pr__nfet_01v8_lvt w=36 l=4 ad=10.44 as=10.44 pd=72.58 ps=72.58
+XMa2n2 f1 INN sa2 sa2 sky130_fd_pr__nfet_01v8_lvt w=36 l=4 ad=10.44 as=10.44 pd=72.58 ps=72.58
+XMa2n3 f1 INN sa2 sa2 sky130_fd_pr__nfet_01v8_lvt w=36 l=4 ad=10.44 as=10.44 pd=72.58 ps=72.58
+XMa2n4 f1 INN sa2 sa2 sky130_fd_pr__nfet_01v8_lvt w=36 l=4 ad=10.44 as=10.44 pd=72.58 ps=72.58
+XMa2n5 f1 INN sa2 sa2 sky130_fd_pr__nfet_01v8_lvt w=36 l=4 ad=10.44 as=10.44 pd=72.58 ps=72.58
+XMa2n6 f1 INN sa2 sa2 sky130_fd_pr__nfet_01v8_lvt w=36 l=4 ad=10.44 as=10.44 pd=72.58 ps=72.58
+XMb1x1 f1 X sb1 sb1 sky130_fd_pr__nfet_01v8_lvt w=36 l=4 ad=10.44 as=10.44 pd=72.58 ps=72.58
+XMb1x2 f1 X sb1 sb1 sky130_fd_pr__nfet_01v8_lvt w=36 l=4 ad=10.44 as=10.44 pd=72.58 ps=72.58
+XMb1x3 f1 X sb1 sb1 sky130_fd_pr__nfet_01v8_lvt w=36 l=4 ad=10.44 as=10.44 pd=72.58 ps=72.58
+XMb1x4 f1 X sb1 sb1 sky130_fd_pr__nfet_01v8_lvt w=36 l=4 ad=10.44 as=10.44 pd=72.58 ps=72.58
+XMb1x5 f1 X sb1 sb1 sky130_fd_pr__nfet_01v8_lvt w=36 l=4 ad=10.44 as=10.44 pd=72.58 ps=72.58
+XMb1x6 f1 X sb1 sb1 sky130_fd_pr__nfet_01v8_lvt w=36 l=4 ad=10.44 as=10.44 pd=72.58 ps=72.58
 XMb1r f2 VRET sb1 sb1 sky130_fd_pr__nfet_01v8_lvt w=36 l=4 ad=10.44 as=10.44 pd=72.58 ps=72.58
 XMb2x f1 X sb2 sb2 sky130_fd_pr__nfet_01v8_lvt w=36 l=4 ad=10.44 as=10.44 pd=72.58 ps=72.58
-XMb2r f2 VRET sb2 sb2 sky130_fd_pr__nfet_01v8_lvt w=216 l=4 nf=6 ad=62.64 as=62.64 pd=218.32 ps=290.32
+XMb2r1 f2 VRET sb2 sb2 sky130_fd_pr__nfet_01v8_lvt w=36 l=4 ad=10.44 as=10.44 pd=72.58 ps=72.58
+XMb2r2 f2 VRET sb2 sb2 sky130_fd_pr__nfet_01v8_lvt w=36 l=4 ad=10.44 as=10.44 pd=72.58 ps=72.58
+XMb2r3 f2 VRET sb2 sb2 sky130_fd_pr__nfet_01v8_lvt w=36 l=4 ad=10.44 as=10.44 pd=72.58 ps=72.58
+XMb2r4 f2 VRET sb2 sb2 sky130_fd_pr__nfet_01v8_lvt w=36 l=4 ad=10.44 as=10.44 pd=72.58 ps=72.58
+XMb2r5 f2 VRET sb2 sb2 sky130_fd_pr__nfet_01v8_lvt w=36 l=4 ad=10.44 as=10.44 pd=72.58 ps=72.58
+XMb2r6 f2 VRET sb2 sb2 sky130_fd_pr__nfet_01v8_lvt w=36 l=4 ad=10.44 as=10.44 pd=72.58 ps=72.58
 
 * TAILS
 * Tail mismatch inside a doublet becomes offset and tail A against tail B becomes gain error,
 * so each 4 uA tail is four unit fingers of W*L 32 rather than one unit repeated with m.
-* Units of 8/16 matched better but put 20 pF on ibn and slowed wake-up to 16 us.
+* W*L 32 keeps the gate load on ibn, and so the wake-up time, small.
 XMtca1 sa1 nbnc ta1 VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 m=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ weak-inversion cascode, gm/ID 22 at L=0.5, tt table: 0.26 uA/um
 XMta1 ta1 ibn VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=8 nf=4 ad=4.64 as=4.64 pd=18.32 ps=26.32 $ 4 uA, four fingers of XMnb
 XMtca2 sa2 nbnc ta2 VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 m=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -47,9 +72,12 @@ XMtcb2 sb2 nbnc tb2 VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 m=4 ad=1.16 as=1.16 pd
 XMtb2 tb2 ibn VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=8 nf=4 ad=4.64 as=4.64 pd=18.32 ps=26.32
 
 * FOLDED CASCODE
+* In power-down the folding sources stay on (f1, f2 at VDD) while nbpc is clamped to VDD and d1, o1
+* to VSS, so XMc1 and XMc2 hold the whole supply at Vgs = 0: their subthreshold leakage, about 10 nA
+* each at ff_hot, is most of the block's power-down supply current.
 XMf1 f1 nbf VDD VDD sky130_fd_pr__pfet_01v8 w=48 l=14 nf=12 ad=13.92 as=13.92 pd=55.76 ps=55.76 $ 12 uA, gm/ID 6 at L=8, tt table: 0.42 uA/um scaled to L=14, W*L 672; 4 uA left for each cascode branch sets G's slew at 1 V/us
 XMf2 f2 nbf VDD VDD sky130_fd_pr__pfet_01v8 w=48 l=14 nf=12 ad=13.92 as=13.92 pd=55.76 ps=55.76
-XMc1 d1 nbpc f1 VDD sky130_fd_pr__pfet_01v8_lvt w=32 l=2 nf=4 ad=9.28 as=9.28 pd=37.16 ps=45.16 $ 4 uA, gm/ID 14 at L=2, tt table: 0.12 uA/um; L=2 cuts the power-down leakage into the d1 and o1 clamps to 86 nA at ff_hot from 141 nA at L=1
+XMc1 d1 nbpc f1 VDD sky130_fd_pr__pfet_01v8_lvt w=32 l=2 nf=4 ad=9.28 as=9.28 pd=37.16 ps=45.16 $ 4 uA, gm/ID 14 at L=2, tt table: 0.12 uA/um, L=2 for the power-down leakage into the d1 and o1 clamps at ff_hot
 XMc2 o1 nbpc f2 VDD sky130_fd_pr__pfet_01v8_lvt w=32 l=2 nf=4 ad=9.28 as=9.28 pd=37.16 ps=45.16
 XMlc1 d1 nbnc s1 VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 m=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ same density as the tail cascodes
 XMlc2 o1 nbnc s2 VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 m=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -71,9 +99,8 @@ XSd1 d1 pd VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps
 XSo1 o1 pd VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XSpb ibp pdb VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 * nbf is held low, not high: the folding sources then charge f1 and f2 to VDD in power-down
-* (tails and cascodes are off, so no current flows) and are on at release, before the tails.
-* Held high, they came on 4 us after the tails, which had pulled f1 and f2 into the pairs'
-* triode region, where 8 pF of channel took another 6 us to recharge.
+* (tails and cascodes are off, so no current flows) and are on at release, before the tails
+* can pull f1 and f2 into the pairs' triode region.
 XSpf nbf pd VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XSpc nbpc pdb VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
