@@ -10,7 +10,7 @@ rref iref 0 100meg
 vpd pd_source 0 pulse({vdd} 0 20u 10n 10n 1 2)
 rpd pd_source pd 1k
 
-xbias vdd 0 iref pd pd_buf pdb ib_dda_n ib_dda_p ib_core_n ib_core_p bias
+xbias vdd 0 iref pd pd_buf pdb boost boostb ib_dda_n ib_dda_p ib_core_n ib_core_p bias
 
 * SWITCH GATE LOADS
 cpd pd_buf 0 50f

@@ -17,15 +17,17 @@ save i(vload) i(vretm)
 tran 20n 1520u
 let iout = -i(vload)
 
-* each burst: charge from its release to the next, against ten times the settled return current for 50 us
+* each burst: charge from its release to the next, against its settled output (the last 10 us
+* before power-down entry) held for the 50 us from release to power-down entry
 foreach index 0 1 2 3 4 5
   let start = 20u + 250u * $index
   let stop = start + 250u
   let from = start + 40u
   let until = start + 50u
   meas tran charge integ iout from=$&start to=$&stop
+  meas tran settled avg iout from=$&from to=$&until
   meas tran iret avg i(vretm) from=$&from to=$&until
-  let short = 100 * (1 - charge / (10 * abs(iret) * 50u))
+  let short = 100 * (1 - charge / (settled * 50u))
   if $index < 3
     let burst_short_pos_pct = short
     print burst_short_pos_pct

@@ -11,10 +11,10 @@ acarect loop gains by Tian's method
 
 * acarect with its three loops opened: G, and each sensor's loop-break pair
 .subckt acarect_loop VDD VSS INP INN VRET IREF PD IOUT
-xbias VDD VSS IREF PD pd_buf pdb ib_dda_n ib_dda_p ib_core_n ib_core_p bias
+xbias VDD VSS IREF PD pd_buf pdb boost boostb ib_dda_n ib_dda_p ib_core_n ib_core_p bias
 xdda VDD VSS INP INN X VRET g_drv pd_buf pdb ib_dda_n ib_dda_p dda
 xcore VDD VSS G X IOUT ib_core_n ib_core_p vcn vcp xt xb yp_drv yp yn_drv yn rect_core
-xsupport VDD VSS ib_core_n ib_core_p vcn vcp xt xb yp_drv yp yn_drv yn pd_buf pdb core_support
+xsupport VDD VSS ib_core_n ib_core_p vcn vcp xt xb yp_drv yp yn_drv yn pd_buf pdb boost boostb core_support
 xrret X VRET VSS rret
 .ends acarect_loop
 xdut vdd 0 inp inn vret iref pd iout acarect_loop

@@ -1,4 +1,4 @@
-.subckt bias VDD VSS IREF PD pd_buf pdb ib_dda_n ib_dda_p ib_core_n ib_core_p
+.subckt bias VDD VSS IREF PD pd_buf pdb boost boostb ib_dda_n ib_dda_p ib_core_n ib_core_p
 * The buffered power-down output is called pd_buf because SPICE names ignore case,
 * so a port named pd would be shorted to PD.
 
@@ -55,4 +55,30 @@ XMPCL1 vgp pdb VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 p
 XMPCL2 vcp pdb VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ L=1 for ff_hot leakage
 XMNCL1 vcn pd_buf VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ L=1 for ff_hot leakage
 XMNCL2 vgn pd_buf VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ L=1 for ff_hot leakage
+* RELEASE ONE-SHOT
+* boost is high from power-down release until ct, discharged by one IREF copy, falls through
+* the first inverter. IREF is present in power-down and ct starts from VDD, so the pulse
+* lasts about C*VDD/2/IREF at every corner. ct is recharged in power-down within tens of ns.
+XMNT nt IREF VSS VSS sky130_fd_pr__nfet_01v8 w=2.5 l=4 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ copy of MNREF, 1 uA
+XMNTS ct pdb nt VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ switch, open in power-down
+XMPTR ct pdb VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ recharge in power-down
+XCT ct VSS sky130_fd_pr__cap_mim_m3_1 w=18 l=18 $ 0.65 pF, 0.6 us at 1 uA over 0.9 V
+XMPT1 t1 ct VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ L=2 against crowbar current on the slow edge
+XMNT1 t1 ct VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMPT2 t2 t1 VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMNT2 t2 t1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* boostb = not (pdb and t2)
+XMPB1 boostb pdb VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMPB2 boostb t2 VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMNB1 boostb pdb nb VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMNB2 nb t2 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMPB3 boost boostb VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMNB3 boost boostb VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* RELEASE PRECHARGE OF THE DDA'S NMOS LINE
+* ib_dda_n carries the gates of the four tails and the folding feeds, several pF, which 1 uA takes
+* about 2 us to charge; the dda's cascode lines and tails wait on it. While boost is high it is
+* joined to a replica of XMnb eight times as wide fed about eight times 1 uA.
+XRDN rdn rdn VSS VSS sky130_fd_pr__nfet_01v8 w=32 l=8 nf=4 ad=4.64 as=4.64 pd=34.32 ps=34.32 $ replica of the dda's XMnb, W/L 4
+XRDNS rdn boostb VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 9 to 11 uA over the corners with its gate at VSS
+XRDNW rdn boost ib_dda_n VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ switch
 .ends bias

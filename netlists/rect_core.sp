@@ -1,27 +1,27 @@
 .subckt rect_core VDD VSS G X IOUT ibn ibp vcn vcp xt xb yp_drv yp_gate yn_drv yn_gate
 
 * FOLLOWERS
-* NF: W/L 0.8. At Vid = 0 the loop holds NF and PF at equal subthreshold currents, whose sum the
-* sensors pass on ten times: W/L 40 gave 267 nA of pedestal at ff_hot, W/L 1.6 gave 44 nA, W/L 0.8
-* gives 31 nA. 1.1 uA at ss_cold is 550 nA/um, Vgs about 0.6 V (L=2 ss_cold table), which keeps G
-* under its high margin
+* NF: W/L 0.8, small for a small overlap current at Vid = 0, yet carrying full scale at ss_cold
+* with G inside its margins. At Vid = 0 the loop holds NF and PF at equal
+* subthreshold currents, whose sum the sensors pass on ten times: 31 nA at ff_hot. 1.1 uA at
+* ss_cold is 550 nA/um, Vgs about 0.6 V (L=2 ss_cold table), which keeps G under its high margin
 XNF xt G X X sky130_fd_pr__nfet_01v8_lvt w=2 l=2.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.15 nrs=0.15
-* PF: W/L 100, half the first cut, for the same overlap reason; 0.91 uA at ss_cold is 9 nA/um, which
+* PF: W/L 100, for the same overlap reason; 0.91 uA at ss_cold is 9 nA/um, which
 * needs Vsg 0.57 V (L=1 ss_cold table), which keeps G above its low margin (0.13 V worst)
 XPF xb G X X sky130_fd_pr__pfet_01v8_lvt w=100 l=1 nf=5 ad=17.4 as=17.4 pd=121.74 ps=121.74 nrd=0.003 nrs=0.003
 
 * SENSOR_P
 * shunt and 1:1 copy: W*L = 288 um^2 each, so the copy error on Ib_p, times ten at IOUT, stays a small
 * part of the pedestal spread; gm/ID 15..12 at 0.5..1.4 uA (L=8 tt table at the same W/L).
-* W*L 512 slowed wake-up to 18 us at ss_cold and W*L 128 left sensor_n's loop 40 deg at tt;
-* this is the compromise (wake-up 15 us at ss_cold then, 10 us with the wake-up aids of core_support)
+* A larger mirror loads the sensor loops that set wake-up, a smaller one costs sensor_n's loop phase
+* margin; 288 um^2 is the compromise between the two
 XP3 p3 yp_gate VDD VDD sky130_fd_pr__pfet_01v8 w=24 l=12 nf=3 ad=6.96 as=6.96 pd=49.74 ps=49.74 nrd=0.012 nrs=0.012
 XP3C xt vcp p3 VDD sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0.04 nrs=0.04
 * follower: 5x lower density than the cascode, so the cascode keeps about 0.1 V
 XP1 yp_drv vcp xt VDD sky130_fd_pr__pfet_01v8 w=20 l=1 nf=2 ad=2.9 as=5.8 pd=20.6 ps=41.2 nrd=0.015 nrs=0.015
 * Ib_p sink: cascode is a replica of sensor_n's follower so the bottom device sits at the hold voltage.
 * Ib_p = 0.25 uA (W/L 1/4 of the 0.5 of the ibn diodes): its copy error is multiplied by ten at IOUT,
-* so it is small, but 0.125 uA took start-up past 20 us at tt. Two stacked 5/20 units (L 20 is the longest
+* so it is kept as small as start-up time allows. Two stacked 5/20 units (L 20 is the longest
 * nfet_01v8 bin) give W*L 200 um^2 for about 0.35 % sigma
 XNBP1 nbp1 ibn nbp1s VSS sky130_fd_pr__nfet_01v8 w=5 l=20 ad=1.45 as=1.45 pd=10.58 ps=10.58 nrd=0.06 nrs=0.06
 XNBP1S nbp1s ibn VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=20 ad=1.45 as=1.45 pd=10.58 ps=10.58 nrd=0.06 nrs=0.06
@@ -41,11 +41,10 @@ XN2 n2 yn_gate VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 p
 XN2C xb vcn n2 VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.07 nrs=0.07
 * follower: LVT at the cascode's density, so the cascode keeps the LVT-to-standard Vt difference
 XN1 yn_drv vcn xb VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.07 nrs=0.07
-* Ib_n source, cascoded on the sensor_p cascode line: 0.1 uA, the least that holds sensor_n (at
-* 0.05 uA the loop bench found no 0 dB crossing at tt and start-up took 22 us). Its error is
+* Ib_n source, cascoded on the sensor_p cascode line: 0.1 uA, the least that holds sensor_n. Its error is
 * multiplied by ten at IOUT, so it is two parallel stacks of two 2/16 units (W/L 1/10 of the 1.25 of
-* the pb diodes, W*L 128): the spread of 10*Ib_n against the removal falls from 16 to 7 nA. The stacks' body effect lowers the current by about 2 %,
-* which the removal's width takes up
+* the pb diodes, W*L 128), which hold the spread of 10*Ib_n against the removal to 7 nA. The stacks'
+* body effect lowers the current by about 2 %, which the removal's width takes up
 XPBN1A pbn1 ibp pbn1a VDD sky130_fd_pr__pfet_01v8 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.15 nrs=0.15
 XPBN1B pbn1a ibp VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.15 nrs=0.15
 XPBN1C pbn1 ibp pbn1b VDD sky130_fd_pr__pfet_01v8 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.15 nrs=0.15

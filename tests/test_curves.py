@@ -27,7 +27,7 @@ def write_data(path, columns):
     return path
 
 
-def wake_file(path, end=170e-6):
+def wake_file(path, end=217e-6):
     time = np.arange(0, end + 1e-9, 10e-9)
     iout = np.zeros_like(time)
     for release, _ in curves.RELEASES:
@@ -86,7 +86,7 @@ def test_loop_curve_gives_the_case_margin():
 
 def test_wake_curves_start_at_each_release(tmp_path):
     releases = curves.wake_curves(wake_file(tmp_path / "settle.dat"))
-    assert [label for label, _, _ in releases] == ["+100 mV", "-100 mV"]
+    assert [label for label, _, _ in releases] == ["+100 mV", "-100 mV", "+100 mV, 2 us off"]
     for _, time, iout in releases:
         assert time[0] == pytest.approx(0, abs=1e-12)
         assert time[-1] == pytest.approx(curves.WAKE_SPAN, abs=1e-8)
@@ -94,7 +94,7 @@ def test_wake_curves_start_at_each_release(tmp_path):
         assert np.interp(2e-6, time, iout) == pytest.approx(10e-6 * (1 - np.exp(-1)), rel=1e-3)
 
 
-def test_burst_ideal_is_ten_times_the_return_current_while_on(tmp_path):
+def test_burst_ideal_is_the_settled_output_while_on(tmp_path):
     time, iout, ideal = curves.burst_curves(burst_file(tmp_path / "burst.dat"))
     for index in range(curves.BURSTS):
         start = curves.BURST_FIRST + index * curves.BURST_PERIOD

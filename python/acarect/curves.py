@@ -14,12 +14,11 @@ CORNERS = ("tt", "ss_cold", "ff_hot")
 COLORS = {"tt": "black", "ss_cold": "tab:blue", "ff_hot": "tab:red"}
 VIEW = "rect_core from its extracted layout, other blocks from their schematics"
 GM = 1e-4  # A/V, 100 uS
-CURRENT_GAIN = 10
 SIZE = (6.25, 5.0)  # in, 500 x 400 px at DPI
 DPI = 80
 
-RELEASES = ((20e-6, "+100 mV"), (120e-6, "-100 mV"))
-WAKE_SPAN = 50e-6
+RELEASES = ((20e-6, "+100 mV"), (120e-6, "-100 mV"), (172e-6, "+100 mV, 2 us off"))
+WAKE_SPAN = 40e-6
 LOOP_LEVELS = ((0, "+50 mV", "-"), (1, "-50 mV", "--"))
 
 # burst bench: power-down released for 50 us every 250 us, three bursts at +50 mV, then three at -50 mV
@@ -95,17 +94,17 @@ def loop_curve(path):
 
 
 def burst_curves(path):
-    """Time (s), IOUT (A) and the ideal output: ten times each burst's settled return current while it is on."""
-    time, (iout, iret) = time_columns(path, ["iout", "i(vretm)"], BURST_FIRST + BURSTS * BURST_PERIOD)
+    """Time (s), IOUT (A) and the ideal output: each burst's settled output while it is on."""
+    time, (iout,) = time_columns(path, ["iout"], BURST_FIRST + BURSTS * BURST_PERIOD)
     ideal = np.zeros_like(time)
     for index in range(BURSTS):
         start = BURST_FIRST + index * BURST_PERIOD
         try:
-            settled = mean_between(time, iret, start + SETTLED_FROM, start + BURST_LENGTH)
+            settled = mean_between(time, iout, start + SETTLED_FROM, start + BURST_LENGTH)
         except MeasureError as error:
             raise CurvesError(f"{path}: {error}") from None
         on = (time >= start) & (time < start + BURST_LENGTH)
-        ideal[on] = CURRENT_GAIN * abs(settled)
+        ideal[on] = settled
     return time, iout, ideal
 
 
@@ -209,7 +208,7 @@ def draw_burst(plt, curves, source, target):
             shifted = (time[inside] - starts[label]) * 1e6
             axes.plot(shifted, iout[inside] * 1e6, color=COLORS[corner])
             axes.plot(shifted, ideal[inside] * 1e6, color=COLORS[corner], linewidth=1.0, linestyle="--")
-    record.plot([], [], color="gray", linestyle="--", label="10 x settled return")
+    record.plot([], [], color="gray", linestyle="--", label="settled output")
     record.set_xlabel("time (us)")
     record.set_ylabel("IOUT (uA)")
     record.legend(loc="upper right", ncol=2)
