@@ -196,3 +196,85 @@ print pole_time"""
     values, log = simulate(tmp_path, osdi, control, vid="pwl(0 0.01 2u 0.01 2.001u 0.02)")
     (pole_time,) = printed(values, log, "pole_time")
     assert pole_time == pytest.approx(1 / (2 * math.pi * 300e3), rel=0.05)
+
+
+# RELEASE
+
+
+def release_shape(elapsed, t_dead, t_rise, overshoot, t_overshoot):
+    """Output over its settled value after release: a rise from t_dead plus the overshoot term."""
+    u = max(elapsed - t_dead, 0.0)
+    rise = 1 - math.exp(-u / t_rise)
+    lead = t_overshoot * (math.exp(-u / t_overshoot) - math.exp(-u / t_rise)) / (t_overshoot - t_rise)
+    return rise + overshoot * lead
+
+
+def release_charge(length, t_dead, t_rise, overshoot, t_overshoot):
+    """Integral of release_shape over 0..length, by its closed form (s)."""
+    u = length - t_dead
+    rise = u - t_rise * (1 - math.exp(-u / t_rise))
+    lead = t_overshoot * (t_overshoot * (1 - math.exp(-u / t_overshoot))
+                          - t_rise * (1 - math.exp(-u / t_rise))) / (t_overshoot - t_rise)
+    return rise + overshoot * lead
+
+
+RELEASE = {"t_dead_pos": 2e-6, "t_rise_pos": 0.1e-6, "t_dead_neg": 4.5e-6, "t_rise_neg": 0.3e-6}
+RELEASED = 1.0005e-6  # s, PD's mid edge in the decks below
+
+
+def test_dead_time_of_each_half(tmp_path, osdi):
+    control = f"""tran 5n 10u 0 5n
+let sink = -i(vload)
+meas tran t_half when sink={0.5 * sink(0.05, DEFAULTS)!r} rise=1
+meas tran sink_early find sink at={RELEASED + 0.9 * 2e-6!r}
+print t_half sink_early"""
+    pd = "pwl(0 1.8 1u 1.8 1.001u 0)"
+    for vid, half in (("0.05", "pos"), ("-0.05", "neg")):
+        values, log = simulate(tmp_path, osdi, control, vid=vid, pd=pd, params=RELEASE)
+        t_half, early = printed(values, log, "t_half", "sink_early")
+        expected = RELEASE[f"t_dead_{half}"] + RELEASE[f"t_rise_{half}"] * math.log(2)
+        assert t_half - RELEASED == pytest.approx(expected, rel=0.01), half
+        assert abs(early) < 1e-3 * sink(0.05, DEFAULTS), half
+
+
+def test_overshoot_of_each_half(tmp_path, osdi):
+    params = {"t_dead_pos": 1e-6, "t_rise_pos": 0.2e-6, "overshoot_pos": 2.0, "t_overshoot_pos": 1e-6,
+              "t_dead_neg": 2e-6, "t_rise_neg": 0.5e-6, "overshoot_neg": -0.5, "t_overshoot_neg": 2e-6}
+    length = 20e-6
+    control = f"""tran 5n {RELEASED + length + 1e-6!r} 0 5n
+let sink = -i(vload)
+meas tran peak max sink from={RELEASED!r} to={RELEASED + length!r}
+meas tran charge integ sink from={RELEASED!r} to={RELEASED + length!r}
+print peak charge"""
+    pd = "pwl(0 1.8 1u 1.8 1.001u 0)"
+    for vid, half in (("0.05", "pos"), ("-0.05", "neg")):
+        values, log = simulate(tmp_path, osdi, control, vid=vid, pd=pd, params=params)
+        peak, charge = printed(values, log, "peak", "charge")
+        shape = [params[f"{name}_{half}"] for name in ("t_dead", "t_rise", "overshoot", "t_overshoot")]
+        final = sink(0.05, DEFAULTS)
+        highest = max(release_shape(k * 1e-9, *shape) for k in range(int(length / 1e-9)))
+        assert peak == pytest.approx(final * max(highest, 1.0), rel=5e-3), half
+        assert charge == pytest.approx(final * release_charge(length, *shape), rel=5e-3), half
+    # the positive half overshoots by about 77 %, the negative one rises more slowly
+    assert max(release_shape(k * 1e-9, 1e-6, 0.2e-6, 2.0, 1e-6) for k in range(5000)) > 1.7
+
+
+def test_power_down_resets_the_release(tmp_path, osdi):
+    # awake for 7 us, well past the dead time, then 1 us of power-down and a second release
+    params = {"t_dead_pos": 3e-6, "t_rise_pos": 0.1e-6}
+    second = 9.0005e-6
+    control = f"""tran 5n 16u 0 5n
+let sink = -i(vload)
+meas tran sink_first find sink at=7.9u
+meas tran sink_off find sink at=8.9u
+meas tran sink_dead find sink at={second + 2e-6!r}
+meas tran t_half when sink={0.5 * sink(0.05, DEFAULTS)!r} rise=2
+print sink_first sink_off sink_dead t_half"""
+    pd = "pwl(0 1.8 1u 1.8 1.001u 0 8u 0 8.001u 1.8 9u 1.8 9.001u 0)"
+    values, log = simulate(tmp_path, osdi, control, pd=pd, params=params)
+    first, off, dead, t_half = printed(values, log, "sink_first", "sink_off", "sink_dead", "t_half")
+    final = sink(0.05, DEFAULTS)
+    assert first == pytest.approx(final, rel=1e-3)
+    assert abs(off) < 1e-3 * final
+    assert abs(dead) < 1e-3 * final
+    assert t_half - second == pytest.approx(3e-6 + 0.1e-6 * math.log(2), rel=0.01)

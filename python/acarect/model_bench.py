@@ -15,7 +15,7 @@ MODEL_SOURCE = ROOT / "model" / "acarect.va"
 SURROUNDINGS = ROOT / "benches" / "surroundings.inc"
 FIXTURE = ROOT / "benches" / "fixture.inc"
 RECORD = ROOT / "tests" / "cases" / "bridge_record.txt"
-RECORD_SETTLE = 20e-6  # s after each release before the integration starts
+RECORD_SETTLE = 0.0  # s after each release before the integration starts: the record counts the release
 PD_EDGE = 10e-9  # s
 INSTANCE = "vdd 0 inp inn vret iref pd iout"
 
@@ -94,7 +94,9 @@ wrdata transistors.dat iout isup iret viref
 
 def model_card(env, values):
     names = ["g_pos", "g_neg", "vos", "vdz", "i0", "bandwidth", "t_wake", "idd", "ipd", "r_ret", "r_ref"]
-    body = " ".join(f"{name}={values[name]:.9g}" for name in names)
+    names += [f"{name}_{half}" for half in ("pos", "neg")
+              for name in ("t_dead", "t_rise", "overshoot", "t_overshoot")]
+    body = "\n+ ".join(f"{name}={values[name]:.9g}" for name in names)
     return f"* model parameters fitted at corner {env['corner']} by python/acarect/model_bench.py\n" \
            f".model acarect_model acarect {body}\n"
 
@@ -208,7 +210,9 @@ def main():
     spice(folder, "compare.sp", model_deck(env, "acarect model bench, model at the transistors' levels",
                                            fit.vid_pwl(segments), fit.pd_pwl(segments, vdd),
                                            fit.stop_time(segments), 20e-9, "compare.dat"), osdi)
-    errors = fit.compare(transistors, columns(folder / "compare.dat", ["iout"]), segments)
+    model = columns(folder / "compare.dat", ["iout"])
+    errors = fit.compare(transistors, model, segments)
+    bursts_error = fit.burst_errors(transistors, model, segments)
 
     vid, bursts = read_record(RECORD)
     stop = vid[-1][0]
@@ -228,9 +232,21 @@ def main():
                ("i0_na", values["i0"] * 1e9), ("bandwidth_khz", values["bandwidth"] * 1e-3),
                ("wake_us", values["wake_settle"] * 1e6), ("t_wake_us", values["t_wake"] * 1e6),
                ("idd_ua", values["idd"] * 1e6), ("ipd_na", values["ipd"] * 1e9),
-               ("r_ret_kohm", values["r_ret"] * 1e-3), ("r_ref_kohm", values["r_ref"] * 1e-3),
-               ("charge_err_pct", abs(charge_error)), ("charge_err_signed_pct", charge_error),
-               ("charge_delivered_nc", delivered * 1e9), ("charge_ideal_nc", ideal * 1e9)]
+               ("r_ret_kohm", values["r_ret"] * 1e-3), ("r_ref_kohm", values["r_ref"] * 1e-3)]
+    for half in ("pos", "neg"):
+        figures += [(f"dead_{half}_us", values[f"t_dead_{half}"] * 1e6),
+                    (f"rise_{half}_us", values[f"t_rise_{half}"] * 1e6),
+                    (f"overshoot_{half}", values[f"overshoot_{half}"]),
+                    (f"overshoot_time_{half}_us", values[f"t_overshoot_{half}"] * 1e6),
+                    (f"release_fit_rms_{half}", values[f"rms_{half}"]),
+                    (f"release_peak_{half}", values[f"peak_{half}"]),
+                    (f"release_settle_{half}_us", values[f"settle_{half}"] * 1e6),
+                    (f"release_short_{half}_pct", 100 * values[f"short_{half}"] / fit.BURST)]
+    figures += [("model_burst_pct", bursts_error["burst_pos"]), ("model_burst_pct", bursts_error["burst_neg"]),
+                ("model_burst_pos_pct", bursts_error["burst_pos"]),
+                ("model_burst_neg_pct", bursts_error["burst_neg"]),
+                ("charge_err_pct", abs(charge_error)), ("charge_err_signed_pct", charge_error),
+                ("charge_delivered_nc", delivered * 1e9), ("charge_ideal_nc", ideal * 1e9)]
     for name, value in figures:
         if not math.isfinite(value):
             raise BenchError(f"{name} is not a finite number")
