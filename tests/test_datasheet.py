@@ -19,7 +19,12 @@ def write_values(tmp_path, lines):
 
 def summary_lines(tmp_path, lines):
     values, _ = datasheet.read_values(write_values(tmp_path, lines))
-    return datasheet.summary(ROWS, values, "core").splitlines()
+    for bench in ("function", "dc"):
+        folder = tmp_path / bench / "tt"
+        if not folder.exists():
+            folder.mkdir(parents=True)
+            (folder / "cells.spice").write_text("* The cells\n* core, extracted by Magic\n")
+    return datasheet.summary(ROWS, values, tmp_path).splitlines()
 
 
 def test_min_typ_max_over_corners_in_both_orders(tmp_path):
@@ -37,7 +42,7 @@ def test_mismatch_runs_and_views(tmp_path):
     offset = next(line for line in table if line.startswith("| offset"))
     assert "| -1.5 | -1.5 … 2.5 | 2.5 |" in offset
     assert "2 mismatch runs at tt" in offset
-    assert "transistors, core extracted" in offset
+    assert "core extracted, the rest schematic" in offset
     agreement = next(line for line in table if line.startswith("| agreement"))
     assert "model, fitted" in agreement
     gain = next(line for line in table if line.startswith("| gain"))
@@ -79,3 +84,29 @@ def test_missing_or_doubled_markers_fail():
         datasheet.replace_section(f"{BEGIN}\n{END}\n{BEGIN}\n{END}\n", "new\n")
     with pytest.raises(DatasheetError):
         datasheet.replace_section(f"{END}\n{BEGIN}\n", "new\n")
+
+
+def write_cells(folder, header):
+    folder.mkdir(parents=True)
+    (folder / "cells.spice").write_text(header + ".subckt rect_core VDD VSS\n.ends\n")
+
+
+def test_views_read_from_each_runs_cells(tmp_path):
+    write_cells(tmp_path / "dc" / "tt", "* The cells of bench dc\n* rect_core, extracted by Magic\n")
+    write_cells(tmp_path / "dc" / "ss_cold", "* The cells of bench dc\n* rect_core, extracted by Magic\n")
+    write_cells(tmp_path / "dda" / "tt", "* The cells of bench dda\n")
+    offset = ROWS[2]
+    assert datasheet.row_view(offset, tmp_path) == "rect_core extracted, the rest schematic"
+    assert datasheet.row_view({"figure": "dda.gain"}, tmp_path) == "schematic"
+    assert datasheet.row_view(ROWS[1], tmp_path).startswith("model")
+
+
+def test_mixed_views_are_both_named(tmp_path):
+    write_cells(tmp_path / "dc" / "tt", "* rect_core, extracted by Magic\n")
+    write_cells(tmp_path / "dc" / "ff_hot", "* The cells of bench dc\n")
+    assert datasheet.row_view(ROWS[2], tmp_path) == "schematic / rect_core extracted, the rest schematic"
+
+
+def test_a_bench_without_cells_fails(tmp_path):
+    with pytest.raises(DatasheetError):
+        datasheet.row_view(ROWS[2], tmp_path)
