@@ -22,7 +22,7 @@ line says otherwise.
        clips near −5 mV.
      - blocks the function
      - PF 100/1 in deep weak inversion; the second stage's driver is saturated down to G = 0.08 V.
-     - dc prints G settled at −100 and +100 mV (g_neg_fs_v, g_pos_fs_v): 0.36/1.44 V at tt,
+     - dc prints G settled at −100 and +100 mV (g_neg_fs_v, g_pos_fs_v): 0.36/1.43 V at tt,
        0.13/1.49 V at ss_cold, 0.55/1.39 V at ff_hot, and its extremes after the first step
        (g_min_v, g_max_v; the +100 mV step overshoots to 1.55 V at ss_cold, 0.16 V under VDD).
        nonlinearity_neg and slope_match are met at every corner.
@@ -30,28 +30,28 @@ line says otherwise.
      - tt, 20 runs: small pairs and strong folding sources give 3σ offset of 6.5 mV.
      - misses offset
      - Pair devices of 144 µm² per unit, in doublets; folding sources of 504 µm² at gm/ID 6.
-     - offset row, 20 runs at tt: |mean| + 3σ = 3.15 mV.
+     - offset row, 20 runs at tt: |mean| + 3σ = 3.46 mV.
    * - 3
      - tt, 20 runs: a 1:1 mirror of 15 µm² misses slope match in about one seed set in three.
      - misses slope_match_mismatch
      - Shunt and copy of 288 µm² each at gm/ID 12 to 15.
-     - slope_match_mismatch, 20 runs at tt: −0.76 … +1.50 %.
+     - slope_match_mismatch, 20 runs at tt: −1.54 … +1.58 %.
    * - 4
      - The shunt's Vds is held while the copy's falls with its cascode's Vgs, so both sit at the triode
        knee and the ratio moves by 3 to 11 %.
      - misses slope_match, function
      - A cascode in series with each shunt on the copies' gate line, so shunt and copies follow one
        drain law.
-     - sensor bench, worst ratio change over 0.05 … 1.5 µA: sensor_p 0.04 % and sensor_n 0.62 % at
+     - sensor bench, worst ratio change over 0.05 … 1.5 µA: sensor_p 0.04 % and sensor_n 0.64 % at
        tt, worst 0.09 % and 0.66 % over the corners (project rows sensor_p_ratio, sensor_n_ratio).
    * - 5
      - ss_cold: a standard-Vt PMOS shunt starves its bias sink; ff_hot: the follower leaves
        saturation.
      - misses slope_match, nonlinearity_pos at ss_cold
      - Flavours and sizes chosen by the two printed margins of each sensor.
-     - sensor bench: sink headroom 0.42 V at ss_cold, follower Vds 0.12 V (sensor_n) and 0.47 V
-       (sensor_p) at ff_hot (project rows sensor_*_follower, sensor_*_source, sensor_p_sink); see C4
-       below for the crossings.
+     - sensor bench: sink headroom 0.42 V at ss_cold, follower Vds 0.090 V (sensor_n, missed and
+       listed, see C4) and 0.47 V (sensor_p) at ff_hot (project rows sensor_*_follower,
+       sensor_*_source, sensor_p_sink); see C4 below for the crossings.
    * - 6
      - Tail B's Vds moves about 80 mV between the halves, and the loop matches tail currents: up to
        −5.7 % slope match with an uncascoded tail.
@@ -66,7 +66,7 @@ line says otherwise.
        removed about 5 % short, leaving a positive pedestal (see R2); the removal enters o1 (W1).
      - pedestal row (dc's i0_na): 70.5 nA at tt, 61.0 nA at ss_cold, 95.6 nA at ff_hot. out_plus_2mv
        and out_minus_2mv: 229 and 234 nA at ss_cold. pm_sensor_n, worst of 5, 50 and 100 % of full
-       scale: 67.8° at ff_hot.
+       scale: 71.2° at tt.
    * - 8
      - A run with Vos = +4.5 mV: the positive half's fit takes the other branch's points, so its slope
        and the offset read low.
@@ -80,8 +80,8 @@ line says otherwise.
        replicas.
      - margin
      - Every branch counted.
-     - wake bench, supply_current: 43.6 µA at 0 mV and 45.5 µA at +100 mV, tt (the folding sources
-       went from 9 to 12 µA, W1).
+     - wake bench, supply_current: 44.3 µA at 0 mV and 46.3 µA at +100 mV, tt (the folding sources
+       went from 9 to 12 µA, W1, and the vcn generator from one feed unit to five for the release).
    * - R1
      - A 2 % mismatch between the tails of pairs A and B would bend each branch near full scale by
        about 3 %FS at −40 °C if the pairs were plain tanh pairs; both halves bend alike, so slope
@@ -92,9 +92,9 @@ line says otherwise.
        the vertex of the two branch lines to full scale, so offset is left out. The first cut of that
        fit took in points of the other branch and points still crossing the gate gap, which read as
        bending of up to 3.6 %FS; both were fixed in measure.py and have pytest cases.
-     - 20 runs at tt: worst 0.22 %FS (pos) and 0.29 %FS (neg); 20 runs at ss_cold: 0.29 and
-       0.35 %FS. Tail A drawn 2 % wide (``make cases``, dc at ss_cold):
-       0.37 %FS (pos) and 0.39 %FS (neg).
+     - 20 runs at tt: worst 0.37 %FS (pos) and 0.35 %FS (neg); 20 runs at ss_cold: 0.52 and
+       0.41 %FS. Tail A drawn 2 % wide (``make cases``, dc at ss_cold):
+       nonlinearity rows 0.39 %FS (pos) and 0.40 %FS (neg).
    * - R2
      - The removal shortfall is smaller than the spread of the 1:1 mirror and the removal copies, so
        some parts source current at Vid = 0 and have a dead zone.
@@ -104,10 +104,10 @@ line says otherwise.
        under 100 nA at ff_hot. Project rows pedestal_mismatch (tt),
        pedestal_mismatch_cold (ss_cold): least output within ±2 mV positive in each of 20 runs;
        pedestal_3sigma: its mean less 3σ positive.
-     - Least output within ±2 mV: 0.84 … 125 nA at tt and −0.02 … 128 nA at ss_cold (first cut:
-       7 of 20 negative, down to −210 nA); the one run below zero clips there, W3. Mean − 3σ:
-       +1.0 nA at tt, −13.5 nA at ss_cold (σ 26 and 29 nA); the ss_cold figures are listed in
-       signoff/pending.
+     - Least output within ±2 mV: 23 … 135 nA at tt and 5.0 … 142 nA at ss_cold (first cut:
+       7 of 20 negative, down to −210 nA). Mean − 3σ: −3.1 nA at tt, −30.4 nA at ss_cold (σ 29
+       and 36 nA), listed in signoff/pending. These draws are not the previous revision's (0.84 …
+       125 nA, −0.02 … 128 nA, +1.0 and −13.5 nA): the release devices take draws of their own.
    * - R3
      - A pedestal adds to the ±2 mV outputs and can hide a real dead zone.
      - hides a miss of out_plus_2mv, out_minus_2mv
@@ -139,13 +139,11 @@ Faults read off the landed benches
      - charge error in every burst
      - Removal into o1, below the output cascodes; a wake-up aid on each sensor's loop node; the
        dda's folding bias held low in power-down; 12 µA folding sources for G's slew (doc/failures.md).
-     - wake bench: wake-up 7.9 / 10.0 / 4.9 µs at tt / ss_cold / ff_hot (was 13.9 / 15.2 / 13.1),
-       at −100 mV 14.1 / 14.8 / 6.5 µs (row wakeup_neg). Least output −75 nA at tt, below −10 nA
-       for 0.3 to 1.1 µs over the corners, 8 to 34 fC (rows wake_no_source and startup_no_source,
-       listed in signoff/pending with four attempts).
-       burst bench (``signoff sim signoff/acarect.toml burst --corner C``, which the whole run
-       does not run as no row uses it), charge short of 10·I(VRET)·50 µs per burst: 2.7 / 6.7 /
-       −0.3 % at +50 mV and 10.5 / 16.8 / 3.5 % at −50 mV (tt / ss_cold / ff_hot, worst of three).
+     - Whole run of the previous revision, wake bench: wake-up 7.9 / 10.0 / 4.9 µs at tt / ss_cold /
+       ff_hot (13.9 / 15.2 / 13.1 before this fix), at −100 mV 14.1 / 14.8 / 6.5 µs; least output
+       −75 nA at tt; burst bench run alone then, charge short of 10·I(VRET)·50 µs: 2.7 / 6.7 /
+       −0.3 % at +50 mV and 10.5 / 16.8 / 3.5 % at −50 mV. This revision's release figures are in
+       the last table (cases 10, 11 and RR1 to RR7).
    * - W2
      - The AC benches linearised the point that ngspice's transient fallback left. At −100 mV and
        tt it had sensor_n's follower at 4 pA of its 97 nA bias and X 2.8 mV off, and the loop gain
@@ -158,15 +156,15 @@ Faults read off the landed benches
        ±1 mV); drift 6e-6 mV at most (row loop_op_drift, 0.1 mV). On the netlists before the
        wake-up repair (scratch run, not in CI) ngspice's default fallback point read +2.76 mV of
        loop error, and a point 10 µs from rest drifted 133 mV in X over the next 20 µs. Main-loop
-       margin 54.6° at −100 mV, ff_hot, the least of all levels.
+       margin 54.8° at −100 mV, ff_hot, the least of all levels (54.6° before the release repair).
    * - W3
      - Pedestal mean − 3σ at ss_cold, retried once the slew limit was gone.
      - misses pedestal_3sigma
      - Ib_p halved (wake-up at ss_cold back to 15.4 µs, ss_cold figure −6.1 nA on the extracted
        core), not kept; attempts in doc/failures.md.
-     - −13.5 nA at ss_cold, +1.0 nA at tt (the ss_cold figure is listed). With the removal in o1 a run whose removal exceeds its
-       quiescent copy now clips near zero instead of sourcing: one of 20 runs at ss_cold reads
-       −0.02 nA (row pedestal_mismatch_cold, listed).
+     - −30.4 nA at ss_cold, −3.1 nA at tt (listed). With the removal in o1 a run whose removal
+       exceeds its quiescent copy clips near zero instead of sourcing; in this revision's draws the
+       least run reads 5.0 nA at ss_cold (row pedestal_mismatch_cold, met).
 
 Review of the wake-up repair
 ----------------------------
@@ -189,7 +187,7 @@ The cases, with what became of each:
        cascode's density, which adds about 7 nA to the pedestal, on top of the followers' overlap.
      - misses pedestal (≤ 100 nA)
      - Removal units 1.735 µm wide instead of 1.71 µm.
-     - pedestal 70.5 / 61.0 / 95.6 nA at tt / ss_cold / ff_hot; 95.7 nA at the crossing
+     - pedestal 70.5 / 61.0 / 95.6 nA at tt / ss_cold / ff_hot; 95.6 nA at the crossing
        ff_hot_vcm_low.
    * - C2
      - ff_hot: the followers' current at Vid = 0 dies away within a few millivolts and bends each
@@ -203,34 +201,148 @@ The cases, with what became of each:
      - drain on VRET; could miss powerdown_current
      - No clamps on the sensor inputs; switches in the aids' drains open in power-down.
      - wake bench: current from VRET in power-down 0.13 nA at ff_hot (row powerdown_return_current);
-       supply 20.6 nA at ff_hot.
+       supply 20.7 nA at ff_hot, 20.4 nA of it the dda's folding cascodes (datasheet, Power-down
+       and wake-up).
    * - C4
      - ff_hot, Vid = 0: the raised vcn leaves sensor_n's follower about 0.09 V and the output
        cascodes about 0.12 V.
      - margin
-     - None; a lower vcn takes sensor_n_ratio past 1 %.
-     - sensor bench: follower 0.117 V at ff_hot (row sensor_n_follower, 0.1 V). At the crossings
-       sf_hot and ss_hot it reads 0.076 and 0.095 V, listed in signoff/pending. The output cascodes'
-       Vds is printed by no bench.
+     - None kept; a lower vcn, denser output units or a narrower follower each take another margin
+       (doc/attempts/follower_1.md to follower_3.md).
+     - sensor bench, with the followers now biased as the loop holds them: follower 0.090 V at
+       ff_hot (row sensor_n_follower, 0.1 V, missed and listed; the case's estimate was right, and
+       the earlier bench's 0.117 V came from PF leaking about 71 nA into xb at Vsg = 0). Crossings:
+       0.076 V at sf_hot, 0.090 V at ff_hot_lv, ff_hot_rc_high and ff_hot_vcm_low, and 0.095 V at
+       ss_hot (doc/crossings.md), listed. The output cascodes' Vds is printed by no bench.
    * - C5
      - The sensor loops' margin depends on xb's capacitance, which the change raises; worst at full
        scale.
      - test gap
      - The loop bench already runs each sensor at 5, 50 and 100 % of full scale.
-     - pm_sensor_n 67.8° and pm_sensor_p 69.3° at worst.
+     - pm_sensor_n 71.2° and pm_sensor_p 69.3° at worst.
    * - C6
      - The aids: XBP gets at most 0.36 V of Vsg at ss_cold and does little there; XBN cannot help at
        −100 mV, where PF holds xb at X.
      - claim not borne out at −100 mV
      - The wake bench releases at −100 mV too (row wakeup_neg); the dda's faster G slew, not the
        aids, brought that case from 20.3 to 14.8 µs at ss_cold.
-     - wakeup_neg 14.1 / 14.8 / 6.5 µs. Without XBN the +100 mV wake-up took 11 µs at tt and 14 µs
-       at ss_cold (schematic, before the dda change).
+     - wakeup_neg 8.3 / 8.7 / 8.0 µs at tt / ss_cold / ff_hot with the release precharge (14.1 /
+       14.8 / 6.5 µs before it). Without XBN the +100 mV wake-up took 11 µs at tt and 14 µs at
+       ss_cold (schematic, before the dda change).
 
 Also from that review: some of 20 mismatch runs give a pedestal above 100 nA (the least output
-within ±2 mV reaches 128 nA at ss_cold), which no row bounds; the cascode lines vcn and vcp now cross from core_support into
+within ±2 mV reaches 142 nA at ss_cold), which no row bounds; the cascode lines vcn and vcp now cross from core_support into
 rect_core as gate voltages, which we accept because core_support sits beside the core and serves it
 alone.
+
+Review of the release repair
+----------------------------
+
+The repair of the power-down release adds circuitry (a one-shot in bias and replica precharges in
+core_support and bias), so the changed plan was reviewed as the first plan was, from the
+specification and the changed plan alone, with device-level cases worked from the kit's models.
+Cases 10 and 11 come from the review of the burst budget that preceded the repair. Figures are from
+the whole sign-off run of this revision (wake and burst benches at tt, ss_cold and ff_hot) unless
+the line names a scratch run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 10 26 34
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - run and figure
+   * - 10
+     - Release at −50 mV: Ib_p's removal at sensor_n's input is live about 2 µs before the 1:1
+       mirror delivers Ib_p, so it swallows PF's current and the negative half starts later.
+     - misses the 2 % burst budget; sourcing hazard at power-down entry
+     - The removal and the mirror's gate line come up together: during the release pulse ibn
+       (which feeds the removal) and yp (the mirror's gate) are both precharged to replicas of
+       their own diodes. The removal was also tried on the mirror's copy side (p4), which moved
+       sensor_p_ratio to 9.15 % and changed no burst figure, so it stays at xb (doc/failures.md,
+       Release). Nothing is cut first at power-down entry: every line is clamped by the same pd.
+     - burst bench: −50 mV bursts 3.9 / 7.8 / −1.1 % short at tt / ss_cold / ff_hot, +50 mV bursts
+       4.9 / 3.1 / 7.3 % (before the repair, against 10·I(VRET) rather than the settled output:
+       10.5 / 16.8 / 3.5 % and 2.7 / 6.7 / −0.3 %). The halves still differ, by up to 8.4 points
+       at ff_hot; rows burst_charge_pos and burst_charge_neg listed with five attempts
+       (doc/attempts/release_1.md to release_5.md). Wake bench: least output from release to 5 µs
+       after the next power-down entry −163 / −145 / −138 nA, 0.44 µs after release, not at
+       power-down entry (RR6).
+   * - 11
+     - Holding G inside the gate gap alone leaves the 1:1 gate line's 4.5 µs of dead time.
+     - misses the 2 % burst budget
+     - Not used as the repair (three forms of it recorded in doc/attempts/release_3.md); the gate,
+       cascode and bias lines are driven by replica precharges for 0.8 µs (tt) after release.
+     - wake bench: the output stays near zero for 2 to 3 µs after release (4.5 µs before); wake-up
+       to 1 % at +100 mV 4.7 / 5.3 / 5.9 µs and at −100 mV 8.3 / 8.7 / 8.0 µs at tt / ss_cold /
+       ff_hot (rows wake_fast_pos and wake_fast_neg, 10 µs, met); peak over final 1.58 to 2.45
+       (row wake_peak, listed). Bursts as in case 10.
+   * - RR1
+     - Zero or small input: a precharge of yn to a mid-range level makes the output sink several
+       microamps as the pulse ends, a fixed charge in every burst of about 3 to 5 pC, 1.5 to
+       2.5 mV of input over 20 µs.
+     - charge error at small inputs
+     - yn's replica fed about 1 µA, so yn lands near its zero-signal level.
+     - Scratch runs (schematic with rect_core extracted, bursts at 0 mV): 0.7 to 1.6 pC more than
+       the settled output a burst at tt, 5.7 pC at ss_cold and 8.8 pC at ff_hot, against 6.5 to
+       8 pC at tt with yn at mid-range and about 30 pC with the first cut's raw ibn pull-up. No
+       row bounds it; the burst bench has no zero-input burst, and the model does not carry it.
+   * - RR2
+     - The boosted Ib_p sink plus the precharge feed leave yp too low for the negative half, so
+       the 1:1 copy puts 0.7 to 1 µA into xb and the output overshoots at −50 mV.
+     - overshoot at release (wake_peak)
+     - No boosted sink: the raw ibn pull-up is gone and ibn itself is precharged to a replica of
+       its diodes; yp's replica sets its level.
+     - when the pulse ends yp is 35 mV under its −50 mV level at tt (a scratch run with the internal
+       nodes saved), so the 1:1 copy still puts a few tenths of a microampere too many into xb;
+       wake bench peak at −100 mV 2.45 / 2.19 / 2.28 at tt / ss_cold / ff_hot (row wake_peak,
+       listed), which also carries the dda's release (RR3).
+   * - RR3
+     - At ±100 mV the precharge diodes hold the lines against the active followers while the pulse
+       lasts; G rails and overshoots after the pulse.
+     - overshoot at release
+     - None beyond the replica levels; the remaining overshoot is the dda's own release (its
+       second stage comes up before its load mirror's cascode line and throws G).
+     - wake bench peak at +100 mV 1.67 / 2.33 / 1.94 at tt / ss_cold / ff_hot (row wake_peak,
+       listed). In a scratch run at tt the dda's release throws G to about 0.1 V and back within
+       the first 1.5 µs (doc/attempts/release_4.md and release_5.md).
+   * - RR4
+     - The pulse's width, C·(VDD − Vm)/I, spreads about 0.45 to 0.77 µs over the corners and the
+       capacitor's tolerance, and the lines must land within it.
+     - margin
+     - The pulse is set by an IREF copy into a 0.65 pF MIM capacitor, so it follows IREF rather
+       than a device current.
+     - Pulse 0.77 / 0.86 / 0.74 µs at tt / ss_cold / ff_hot with the nominal capacitor (a scratch run with the internal nodes saved); when it ends every line is within
+       about 0.15 V of its settled level at +50 mV. The bias bench does not print the pulse, and
+       the capacitor's tolerance is not run.
+   * - RR5
+     - IREF absent or not yet at its level in power-down: the pulse is truncated, stretched or never
+       ends.
+     - release fault in a system
+     - IREF in power-down is an interface requirement, stated in the datasheet's pin table and
+       power-down section (the IREF pin draws its 1 µA in power-down as before).
+     - Not run: no bench releases with IREF absent.
+   * - RR6
+     - Sourcing at release: the 10·Ib_n removal comes up in nanoseconds while yn starts from 0 V,
+       and the reversed output cascodes pass it to IOUT.
+     - misses wake_no_source, startup_no_source
+     - Not repaired; five attempts of three approaches recorded (doc/attempts/no_source_1.md to
+       no_source_5.md).
+     - wake bench: −163 / −145 / −138 nA at tt / ss_cold / ff_hot, 0.44 µs after release, below
+       −10 nA for about 1.2 µs, 27 to 30 fC at tt (scratch run); rows wake_no_source and
+       startup_no_source listed with five attempts.
+   * - RR7
+     - A release without a charged timing capacitor: a supply ramp with PD low gives no pulse, and
+       very short power-down pulses (50 to 500 ns) give a short or no pulse.
+     - slow release in those cases
+     - None: without a pulse the lines slew as before the repair, which the 20 µs rows still
+       cover at start-up; the capacitor is recharged within tens of ns in power-down.
+     - startup bench (supply ramp with PD low): start-up 8.3 / 8.2 / 7.9 µs at tt / ss_cold /
+       ff_hot (row startup, 20 µs), least output −47 / −63 / −48 nA (row startup_no_source,
+       listed). Power-down pulses under 2 µs are not
+       run.
 
 Noted, not faults
 -----------------

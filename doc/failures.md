@@ -16,6 +16,17 @@ Figures are from the schematic at the corner named.
   did not, and the L = 2 cascodes added DIBL. Fix: vcp diode 0.42/8 and cascodes 8/4, so the shunt and
   the copy follow one drain law; the sensor bench now reads 0.10 % ratio error at tt.
 
+- **Ib_n at 0.05 µA did not hold sensor_n.** The loop bench found no 0 dB crossing at tt, and
+  start-up took 22 µs. Fix: Ib_n 0.1 µA, the least that holds sensor_n.
+- **sensor_n's follower read 0.090 V at ff_hot once the sensor bench biased the followers as the
+  loop does** (0.117 V before, see Measurement), against the 0.1 V of sensor_n_follower. Tried: a
+  sixth vcn diode unit, which puts vcn about 20 mV lower: follower 0.111 V at ff_hot and
+  sensor_n_ratio 0.89 % there (sensor bench at ff_hot, ss_cold and tt), but in the whole run the
+  output units' lower Vds raised the current gain at tt from 10.075 to 10.093
+  and took sine_mean to 6.4365 µA at tt, over its 6.4337 µA ceiling. Not kept; the row is listed
+  with this and the three attempts under Crossings below, which met it by other routes and missed
+  other rows.
+
 ## Pedestal and followers
 
 - **NF and PF both conducted at Vid = 0 at ff_hot: 267 nA of pedestal.** With no input the loop only
@@ -49,6 +60,12 @@ Figures are from the schematic at the corner named.
   not kept. PF at W/L 50 instead of 100 takes 8 nA of overlap off ff_hot's pedestal, which the
   shortfall could use, but leaves G 0.10 V at −100 mV and ss_cold (0.13 V now), not kept either.
   The ss_cold figures stay on the pending list.
+
+- **NF at W/L 1.6 still left 44 nA of overlap pedestal at ff_hot.** Cause: the overlap described
+  above. Fix: NF at W/L 0.8 (2/2.5), 31 nA at ff_hot.
+- **Spread of 10·Ib_n against the removal: 16 nA.** Cause: the Ib_n source's error is multiplied by
+  ten at IOUT. Fix: the source as two parallel stacks of two 2/16 units (W·L 128), 7 nA; the
+  stacks' body effect lowers the current by about 2 %, which the removal's width takes up.
 
 ## Wake-up
 
@@ -86,10 +103,49 @@ Figures are from the schematic at the corner named.
   wake bench prints the current drawn from VRET in power-down (0.13 nA at ff_hot), and the supply's
   fell to 21 nA at ff_hot.
 
+## Release
+
+Figures from scratch runs of the extracted core with the other blocks' schematics, on the burst
+bench's stimulus with internal nodes saved (one release at +50 mV and one at −50 mV, 50 µs each,
+and the same at zero input), at tt unless named.
+
+- **Bursts 2.7 to 16.8 % short, the negative half more.** For 4.5 µs after release the 1:1 gate
+  line yp slewed about 1.2 V on Ib_p; vcp and vcn took 2 to 2.5 µs; G went to VDD meanwhile and NF
+  then carried 2.7× full scale. Fix: a release one-shot in bias (0.8 µs at tt, from an IREF copy
+  discharging a 0.65 pF MIM capacitor, so IREF must be present in power-down) and the line
+  precharge below.
+- **A raw pull-up of the core's ibn line during the pulse left a 25 µA spike after every
+  release, at any input.** It pulled the Ib_p sink far past Ib_p, so yp fell past its level, and
+  the vcp generator, an ibn copy, took vcp to about 0 V. When the pulse ended the 1:1 mirror put
+  several microamps into xb, which sensor_n passed on ten times: about 30 pC a burst at zero
+  input, which also made the −50 mV burst look right (−1 %) while +50 mV read 6 % over. Fix: no
+  pull-up; each slow line is joined to a replica diode of its own generator (yp, yn, vcp, ibn and
+  the dda's ib_dda_n).
+- **The PMOS precharge switches did not conduct.** yp sits near 0.7 V and vcp near 0.37 V; a PMOS
+  switch with its gate at VSS had 0.4 to 1 V of Vsg there, around its threshold, and yp stayed at
+  1.03 V through the pulse. Fix: NMOS switches with their gates at boost.
+- **The dda stayed dead for about 2 µs after release.** Its ib_dda_n line (the tails' and folding
+  feeds' gates, several pF) charged on 1 µA, so its cascode lines and tails came up late and G
+  wandered. Fix: ib_dda_n precharged to a replica of XMnb during the pulse; the dda is up within
+  0.5 µs.
+- **yn precharged to mid-range put a fixed charge in every burst.** With 5 to 6 µA in yn's replica
+  the output sank about 9 µA as the pulse ended: 6.5 to 8 pC a burst at zero input. It brought
+  the ±50 mV bursts within 2.2 % at tt only by filling their dead time. Fix: yn's replica fed
+  about 1 µA, so yn lands near its zero-signal level: 0.7 to 1.4 pC at zero input.
+- **Ib_p's removal taken from the 1:1 mirror's copy (p4) instead of at xb.** Meant to keep the
+  removal from running ahead of the mirror (the release's case 10); with the lines precharged it
+  changed no burst figure (+50 mV −6.0 … −4.6 %, −50 mV −1.0 %, before the raw pull-up was
+  removed) and moved sensor_p_ratio to 9.15 % at tt. Not kept.
+
+Attempts on the release rows (wake_peak, burst_charge_pos, burst_charge_neg) are recorded in
+doc/attempts/release_1.md to release_5.md; on the no-sourcing rows in doc/attempts/no_source_1.md
+to no_source_5.md.
+
 ## Crossings
 
 - **sensor_n's follower at 0.076 V at sf_hot and 0.095 V at ss_hot** (sf and ss, 1.71 V, 85 °C),
-  against the 0.1 V of sensor_n_follower. Its Vds is what the shunt's Vgs at Ib_n leaves after
+  against the 0.1 V of sensor_n_follower, on the sensor bench as it was then, with G and X both at
+  VRET (see Measurement; the corrected bench reads lower). Its Vds is what the shunt's Vgs at Ib_n leaves after
   the output units' Vds and the shunt cascode's; from tt to sf_hot the shunt's and the follower's
   Vgs fall 72 and 74 mV while vcn falls 51 mV. Tried: vcn from a 0.42/14 or 0.42/12 diode instead
   of 0.42/16 (follower 0.112 V and 0.131 V at ss_hot, but sensor_n_ratio 1.05 % at ff_hot with
@@ -133,6 +189,14 @@ release (or the supply ramp) and settling. Figures at tt unless named.
 4. sensor_n's aid at 0.42/2, 0.42/4 and 0.42/8 instead of 1/0.5: −108, −101 and −86 nA, with the
    same wake-up time.
 
+5. Release precharge of every slow line (kept): least output −163 / −145 / −138 nA at tt /
+   ss_cold / ff_hot, 0.44 µs after release, while vcn comes up and yn is still below its level;
+   below −10 nA for about 1.2 µs, 27 to 30 fC (tt).
+6. yn brought up with the removal (replica fed 5 to 6 µA): −126 / −114 / −162 nA, with 6.5 to
+   8 pC of fixed charge a burst (doc/attempts/no_source_4.md). Not kept.
+7. The removal's line ibp left unboosted and vcn precharged instead: −452 nA in the first 33 ns
+   (doc/attempts/no_source_5.md). Not kept.
+
 The rows stay on the pending list with these figures.
 
 ## Measurement
@@ -151,6 +215,13 @@ The rows stay on the pending list with these figures.
   and ff_hot) show the output below −10 nA for 0.3 to 1.1 µs after release, 8 to 34 fC, and 0.63 µs
   (28 fC) in the start-up bench at ss_cold. Fix: the pending list, README and datasheet give the
   duration and charge; the rows' figures (the least output) were right.
+
+- **The sensor bench held G and X both at VRET,** so PF sat at Vsg = 0 with about 0.42 V across
+  it and leaked about 71 nA into xb at ff_hot, where the loop holds it at a few nA; sensor_n then
+  carried about 0.17 µA at the bench's zero point and its follower read 0.117 V at ff_hot where
+  the loop leaves about 0.09 V. Fix: the bench sets G from X by the offset that a dc sweep finds
+  for equal NF and PF currents, as the loop does; the follower then read 0.090 V at ff_hot (see
+  Sensors and mirrors for the vcn change that followed).
 
 ## Input stage
 
@@ -176,6 +247,16 @@ The rows stay on the pending list with these figures.
 - **Sawtooth on the return current.** Trapezoidal integration rang on i(vretm) after each large
   step. Fix: method=gear in the sign-off's [spice] options.
 
+- **The dda did not load with the kit's own library.** ngspice picks a binned model by an
+  instance's whole width, and the pair devices (w 216, six fingers) exceeded the last bin at
+  100 µm: "could not find a valid modelname". Fix: each wide side is six instances of the unit;
+  tests/test_netlists.py checks every kit device's per-instance width and length against the bins,
+  and `make kitlib` runs the whole circuit through the kit's sky130.lib.spice.
+- **`make typical` stopped on a fresh clone,** because it did not build the layout that the
+  extraction of rect_core reads, and the Python packages came only from .ci/run. Fix: a setup
+  target (pip only when an import fails) and the layout are prerequisites of `make typical` and
+  `make test`.
+
 ## Model
 
 - **The model bench's transistor run stopped at ss_cold**: "Fatal: Pclm = −0.0088 is not
@@ -190,6 +271,14 @@ The rows stay on the pending list with these figures.
   zone the output at 0 V is a point of one branch, and the fit then turns the offset into a dead
   zone. The bench runs without mismatch, where the offset is under 0.1 mV, and the fit now fails
   unless 0 V lies 10 µV or more inside both edges of the dead zone (pytest case).
+- **The model's record_charge described the model, not the circuit.** One first-order wake-up
+  constant carried neither the transistors' dead time nor their overshoot, and the record counted
+  from 20 µs after each release. Fix: each half has its own release (dead time, rise, overshoot)
+  fitted per corner from a 50 µs burst at +50 and at −50 mV, with the overshoot's weight set so
+  the burst's charge matches, and the record counts from release. Still not carried: the
+  circuit's charge at zero input (1.6 to 8.8 pC a burst) and its slower release at small inputs
+  (scratch transistor runs of bursts at 0, ±2, ±10 and ±50 mV and of the whole record); the
+  datasheet gives the per-burst differences.
 
 ## Known behaviour, not fixed
 
@@ -198,7 +287,18 @@ The rows stay on the pending list with these figures.
 - The transient benches (dc, function, sine, cm) start from ngspice's transient fallback, which is
   harmless there because each runs long past its start-up. The loop and dda benches, which
   linearise their operating point, check it (W2 in doc/design_review.rst).
-- After power-down release the output overshoots to about 27 µA at tt before it settles (28 µA at
-  ss_cold), because the dda drives G toward its rail while the sensors are still coming up, and NF
-  conducts hard once sensor_p does. The charge short of an output that switched on at release,
-  which counts the overshoot, is 28 pC at tt against 119 pC before the wake-up repair.
+- After power-down release the output still overshoots, to 1.6 to 2.5 times its final value
+  (wake bench, whole run): the lines now start near their levels, but the dda's own release throws
+  G and then G crosses its gate gap at its small-signal rate (doc/attempts/release_4.md and
+  release_5.md). The charge short of an output that switched on at release, which counts the
+  overshoot, is 19.5 pC at +100 mV at tt (28 pC before the release repair).
+- **Power-down current 20.7 nA at ff_hot** (0.17 nA at tt). 20.4 nA is the subthreshold leakage of
+  the dda's LVT folding cascodes XMc1 and XMc2, each with Vgs = 0 and the whole supply across it
+  (f1 and f2 at VDD from the folding sources, which stay on in power-down for the release; d1 and
+  o1 clamped to VSS). Tried (scratch wake runs, schematic with rect_core extracted): standard-Vt
+  cascodes and cascode bias diode, 0.37 nA at ff_hot, but the folding sources keep only 0.23 V of
+  Vsd at ss_cold against the 0.4 to 0.5 V they are sized for, and the positive releases' peak rose
+  from 1.67 to 2.23 at tt; d1 held at VDD instead of VSS, 10.6 nA, with the ss_cold peak 2.61
+  against 2.33. Neither was kept. The current's decay after power-down entry (37 nA at 10 µs, tt)
+  is the dda's input pairs charging their common-source nodes and p-wells; a clamp of those nodes
+  would move the same charge sooner and start each release with them at a rail, and was not tried.
