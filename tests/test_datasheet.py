@@ -18,7 +18,7 @@ def write_values(tmp_path, lines):
 
 
 def summary_lines(tmp_path, lines):
-    values, _ = datasheet.read_values(write_values(tmp_path, lines))
+    values = datasheet.read_values(write_values(tmp_path, lines))
     for bench in ("function", "dc"):
         folder = tmp_path / bench / "tt"
         if not folder.exists():

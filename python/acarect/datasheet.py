@@ -5,6 +5,7 @@ import re
 import sys
 import tomllib
 from collections import defaultdict
+from functools import lru_cache
 from pathlib import Path
 
 CORNERS = ("tt", "ss_cold", "ff_hot")
@@ -50,12 +51,11 @@ def value_text(values):
 
 
 def read_values(source):
-    """Values by (row, corner), (row, "samples", corner) and (row, "statistic", corner), and netlist labels.
+    """Values by (row, corner), (row, "samples", corner) and (row, "statistic", corner).
 
     A row with a statistic gives two values per corner, the mean less and plus the statistic.
     """
     values = defaultdict(list)
-    netlists = defaultdict(set)
     with Path(source).open() as handle:
         for record in csv.DictReader(handle):
             where = record["where"]
@@ -69,12 +69,12 @@ def read_values(source):
             else:
                 key = (record["row"], corner)
             values[key].append(float(record["value"]))
-            netlists[record["row"]].add(record["netlist"])
     if not values:
         raise DatasheetError(f"{source} holds no values")
-    return values, netlists
+    return values
 
 
+@lru_cache(maxsize=None)
 def run_views(spec_dir, bench):
     """The views of a bench's runs, read from the header of each run's cells.spice.
 
@@ -98,7 +98,7 @@ def row_view(row, spec_dir):
     bench = row["figure"].split(".")[0]
     if bench == "model":
         return "model, fitted to this corner's transistors"
-    return run_view_text(run_views(spec_dir, bench))
+    return run_view_text(run_views(Path(spec_dir), bench))
 
 
 def characteristics(chain, values, spec_dir, drawn, schematic):
@@ -176,7 +176,7 @@ def main():
         sys.exit("usage: datasheet.py CONFIG VALUES_CSV CHARACTERISTICS_MD DATASHEET_MD")
     config, source, target, datasheet = (Path(argument) for argument in sys.argv[1:])
     try:
-        values, _ = read_values(source)
+        values = read_values(source)
         chain = read_config(config)
         drawn_list = drawn_cells(chain)
         drawn = ", ".join(drawn_list) if drawn_list else "no block"
