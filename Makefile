@@ -3,7 +3,7 @@ PYTHON_EXE ?= /opt/eda/bin/python3
 CONFIG := signoff/acarect.toml
 CORE_CONFIG := signoff/rect_core.toml
 
-.PHONY: typical test setup unit kitlib signoff datasheet cases crossings tables layout layout-plot model curves clean
+.PHONY: typical test setup unit kitlib signoff datasheet cases crossings tables trim-netlists layout layout-plot model curves clean
 
 typical: setup layout
 	signoff sim $(CONFIG) dc --corner tt --samples 0 --out build/typical
@@ -75,6 +75,10 @@ crossings: layout
 
 tables:
 	$(PYTHON) python/acarect/gmid.py build
+
+# the gain trim's strings, switch trees and their wire loads, committed beside their generator
+trim-netlists:
+	$(PYTHON) netlists/trim_netlists.py
 
 layout:
 	mkdir -p build/gds

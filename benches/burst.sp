@@ -1,5 +1,6 @@
 acarect burst charge, power-down toggled as firmware does
 .include benches/surroundings.inc
+.include benches/nominal.inc
 
 vsup vdd 0 {vdd}
 vcm cm 0 {vcm}
@@ -14,7 +15,8 @@ vpd pd_src 0 pwl(0 {vdd}
 
 .control
 save i(vload) i(vretm)
-tran 20n 1520u
+* steps of at most 50 ns, as in the wake bench
+tran 20n 1520u 0 50n
 let iout = -i(vload)
 
 * each burst: charge from its release to the next, against its settled output (the last 10 us

@@ -1,5 +1,6 @@
 acarect common-mode sensitivity
 .include benches/surroundings.inc
+.include benches/nominal.inc
 
 vsup vdd 0 {vdd}
 vcm cm 0 {vcm}

@@ -3,6 +3,7 @@ acarect function at full scale through the kit's own model library
 * variable in a deck; it calls the tt section of $PDK_ROOT/sky130A/libs.tech/ngspice/sky130.lib.spice
 .include kit.inc
 .include benches/surroundings.inc
+.include benches/nominal.inc
 
 * TYPICAL CORNER
 .temp 27

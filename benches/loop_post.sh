@@ -17,3 +17,10 @@ done
 for index in 0 1 2; do
   $measure "$folder/loop_sensor_n_$index.dat" --name sensor_n
 done
+
+# main loop at +100, +50, -50 and -100 mV with the trim at code 0, then at code 63
+for code in 0 63; do
+  for index in 0 1 2 3; do
+    $measure "$folder/loop_code${code}_$index.dat" --name code$code
+  done
+done

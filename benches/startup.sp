@@ -1,5 +1,6 @@
 acarect start-up from a supply ramp
 .include benches/surroundings.inc
+.include benches/nominal.inc
 
 vsup vdd 0 pwl(0 0 5u {vdd})
 vcm cm 0 {vcm}

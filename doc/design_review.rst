@@ -344,9 +344,67 @@ the line names a scratch run.
        listed). Power-down pulses under 2 µs are not
        run.
 
+Review of the gain trim
+-----------------------
+
+The production gain trim adds the gain string rtrim with its force and sense trees, the reference
+string rref, the comparator cmp, the regulated IREF input and the IREF copy for rref in bias. The
+plan for it was reviewed with the burst repair (cases 10 to 14 of that review); cases 12 to 14
+belong to the trim. Figures are from the whole sign-off run of this revision unless the line
+names another run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 10 26 34
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - run and figure
+   * - 12
+     - Trimmed gain over 20 mismatch runs: the trim sees the gain resistor only, while the 1:10
+       output mirror and (positive half) the 1:1 mirror keep their spread, so |mean| + 3σ of
+       1.5 % fails.
+     - the plan's trim budget was wrong
+     - Budget per half: ±1 % at the corners, |mean| + 3σ ≤ 3 % over 20 runs at tt with today's
+       mirrors. The IREF copy for rref enters the trimmed gain one to one, so its pin device in
+       CAL is a 3760 µm² pair of its own with the copy's drain held at the pin's voltage.
+     - trim bench: «T12»
+   * - 13
+     - ss_cold, tree switches at 0.8 V on 1.71 V: transmission gates drop 18 to 25 mV at full
+       scale, which moves X from VRET in both polarities and leaves PF and G short of headroom.
+     - misses nonlinearity_neg headroom at ss_cold
+     - Force tree of LVT NMOS switches only, 10/0.15 (two fingers), 0.66 kΩ each at ss_cold with
+       the source at 0.8 V, six in series; the sense trees take the tap to the dda's VRET input
+       and to cmp with no current.
+     - dc bench at codes 28, 0 and 63 at ±100 mV: «T13»
+   * - 14
+     - The bench's IREF source has 100 MΩ beside it; a diode input at 0.49 to 0.65 V loses 0.5 to
+       0.65 % of IREF, which the trim passes into the gain one to one.
+     - misses the trimmed-gain budget
+     - IREF input regulated at about 0.1 V: an amplifier drives the reference device's gate so that
+       the pin sits at an eighth of IREF into 990 kΩ; in power-down the device is a diode again.
+       The copy for rref is cascoded, with its drain held at the pin's voltage.
+     - trim bench: «T14»
+   * - T1
+     - Calibration current with CMP high: the bench's CMP load of 1 MΩ took 2 µA from VDD when a
+       marginal last decision left CMP high after the search (ff_hot, 9.1 µA against 8 µA).
+     - bench
+     - The microcontroller's input is modelled as 2 pF with 100 MΩ of leakage.
+     - trim bench: cal_current «T1» at tt / ss_cold / ff_hot.
+   * - T2
+     - Code change while awake: a binary tree switching four bits at once can open the force path
+       for a moment, and CAL switching the comparator and the IREF copy could disturb the main
+       path.
+     - sourcing hazard
+     - None needed.
+     - wake bench at +50 mV, code 28 to 40 and back, CAL on and off: «T2»
+
 Noted, not faults
 -----------------
 
 - At ff_hot NF and PF still overlap a little at Vid = 0 (about 32 nA of the pedestal; R3 above).
-- The whole circuit has about 160 devices; the whole sign-off run takes about a minute and a half
-  on 8 cores.
+- The whole circuit has about 600 transistors and 640 resistor units with the trim; each
+  simulation costs about five times what it did before, which is why the long transients are
+  limited to 50 ns steps and the loop bench's operating points take 1 µs steps.

@@ -7,16 +7,20 @@ module acarect(VDD, VSS, INP, INN, VRET, IREF, PD, IOUT);
     electrical wake, clock, pole_pos, pole_neg, rise_pos, rise_neg, lag_pos, lag_neg;
 
     // TRANSFER
-    parameter real g_pos = 1e-4 from (0:inf);        // positive half transconductance (S)
-    parameter real g_neg = 1e-4 from (0:inf);        // negative half transconductance (S)
+    parameter real a_pos = 10 from (0:inf);          // positive half, sink current over the gain resistor's
+    parameter real a_neg = 10 from (0:inf);          // negative half, the same
     parameter real vos = 0;                          // input offset (V)
     parameter real vdz = 0;                          // dead zone of each half, negative for overlap (V)
     parameter real i0 = 0;                           // pedestal sink current (A)
     parameter real bandwidth = 300e3 from (0:inf);   // output pole (Hz)
     parameter real v_sat = 0.05 from (0:inf);        // output compliance scale (V)
 
+    // GAIN RESISTOR
+    parameter integer code = 28 from [0:63];         // TRIM[5:0]
+    parameter real r_fixed = 83.78e3 from (0:inf);   // X to the first tap (ohm)
+    parameter real r_step = 579.3 from (0:inf);      // one code (ohm)
+
     // PINS
-    parameter real r_ret = 100e3 from (0:inf);       // gain resistor between X and VRET (ohm)
     parameter real r_ref = 600e3 from (0:inf);       // IREF input resistance to VSS (ohm)
     parameter real idd = 44e-6 from [0:inf);         // supply current, awake (A)
     parameter real ipd = 1e-9 from [0:inf);          // supply current, power-down (A)
@@ -47,10 +51,15 @@ module acarect(VDD, VSS, INP, INN, VRET, IREF, PD, IOUT);
     localparam real t_edge = 20e-9;                  // width of the end of the dead time (s)
     localparam real v_share = 1e-3;                  // width of the pedestal's hand-over between halves (V)
 
-    real v, i_pos, i_neg, share, awake, w, c, dead_pos, dead_neg, gate_pos, gate_neg;
+    real r_gain, g_pos, g_neg, v, i_pos, i_neg, share, awake, w, c, dead_pos, dead_neg, gate_pos, gate_neg;
     real release_pos, release_neg, i_out;
 
     analog begin
+        // gain resistor at the code, each half's transconductance through it
+        r_gain = r_fixed + code*r_step;
+        g_pos = a_pos/r_gain;
+        g_neg = a_neg/r_gain;
+
         // static halves, the pedestal with the half on its side of vos
         v = V(INP, INN);
         share = 0.5*(1 + tanh((v - vos)/v_share));
@@ -89,7 +98,7 @@ module acarect(VDD, VSS, INP, INN, VRET, IREF, PD, IOUT);
 
         // pins
         I(IOUT, VSS) <+ i_out*tanh(V(IOUT, VSS)/v_sat);
-        I(VRET, VSS) <+ -w*(v - vos)/r_ret;
+        I(VRET, VSS) <+ -w*(v - vos)/r_gain;
         I(IREF, VSS) <+ V(IREF, VSS)/r_ref;
         I(VDD, VSS) <+ ipd + w*(idd - ipd);
     end

@@ -11,6 +11,9 @@ ROOT = Path(__file__).resolve().parents[1]
 SOURCE = ROOT / "model" / "acarect.va"
 OSDI = ROOT / "build" / "model" / "acarect.osdi"
 
+R_FIXED, R_STEP, CODE = 83.78e3, 579.3, 28  # the model's defaults
+R_DEFAULT = R_FIXED + CODE * R_STEP
+
 SKEWED = {"g_pos": 1.02e-4, "g_neg": 0.97e-4, "vos": 2e-3, "vdz": 0.5e-3, "i0": 70e-9}
 DEFAULTS = {"g_pos": 1e-4, "g_neg": 1e-4, "vos": 0.0, "vdz": 0.0, "i0": 0.0}
 
@@ -70,10 +73,20 @@ def osdi():
     return OSDI
 
 
+def card(params):
+    """Model parameters, each half's transconductance given as the current gain through the resistor."""
+    params = dict(params or {})
+    resistance = R_FIXED + params.get("code", CODE) * R_STEP
+    for half in ("pos", "neg"):
+        if f"g_{half}" in params:
+            params[f"a_{half}"] = params.pop(f"g_{half}") * resistance
+    return params
+
+
 def simulate(folder, osdi, control, vid="0.05", pd="0", load="0.5", params=None):
     # osdi must load from .spiceinit: in .control only pre_osdi works, and pre_osdi is unknown in .spiceinit
     (folder / ".spiceinit").write_text(f"set num_threads=1\nosdi {osdi}\n")
-    text = " ".join(f"{name}={value!r}" for name, value in (params or {}).items())
+    text = " ".join(f"{name}={value!r}" for name, value in card(params).items())
     deck = BENCH.format(vid=vid, pd=pd, load=load, params=text, control=control)
     (folder / "deck.sp").write_text(deck)
     result = subprocess.run([tool("ngspice"), "-b", "deck.sp"], cwd=folder, capture_output=True, text=True)
@@ -124,7 +137,7 @@ alter vload dc=0
 op
 let sink_zero = -i(vload)
 print sink_zero"""
-    values, log = simulate(tmp_path, osdi, control, load="0.025")
+    values, log = simulate(tmp_path, osdi, control, load="0.025", params=DEFAULTS)
     low, zero = printed(values, log, "sink_low", "sink_zero")
     assert low == pytest.approx(sink(0.05, DEFAULTS) * math.tanh(0.5), rel=1e-6)
     assert abs(zero) < 1e-15
@@ -141,7 +154,28 @@ print return_on"""
     (returned,) = printed(values, log, "return_on")
 
     # positive: out of the VRET pin into the source
-    assert returned == pytest.approx((0.05 - SKEWED["vos"]) / 100e3, rel=1e-6)
+    assert returned == pytest.approx((0.05 - SKEWED["vos"]) / R_DEFAULT, rel=1e-6)
+
+
+def test_code_sets_the_gain_resistor(tmp_path, osdi):
+    control = """op
+let sink = -i(vload)
+let return_on = i(vr)
+print sink return_on"""
+    results = {}
+    for code in (0, 63):
+        params = {"a_pos": 10.0, "a_neg": 9.5, "code": code}
+        values, log = simulate(tmp_path, osdi, control, params=params)
+        results[code] = printed(values, log, "sink", "return_on")
+    for code, (sink_current, returned) in results.items():
+        resistance = R_FIXED + code * R_STEP
+        assert sink_current == pytest.approx(10.0 * 0.05 / resistance, rel=1e-6)
+        assert returned == pytest.approx(0.05 / resistance, rel=1e-6)
+
+    # the negative half through the same resistor
+    values, log = simulate(tmp_path, osdi, control, vid="-0.05", params={"a_pos": 10.0, "a_neg": 9.5, "code": 63})
+    (sink_current, _) = printed(values, log, "sink", "return_on")
+    assert sink_current == pytest.approx(9.5 * 0.05 / (R_FIXED + 63 * R_STEP), rel=1e-6)
 
 
 # POWER-DOWN

@@ -7,7 +7,7 @@ import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
 NETLISTS = ROOT / "netlists"
-BLOCKS = ["acarect", "bias", "core_support", "dda", "rect_core", "rret"]
+BLOCKS = ["acarect", "bias", "cmp", "core_support", "dda", "rect_core", "rref", "rtrim"]
 KIT_MOS = re.compile(r"sky130_fd_pr__[np]fet_01v8(_lvt)?$")
 
 

@@ -1,60 +1,26 @@
 #!/usr/bin/env python3
 """Model bench: fits the Verilog-A model to this corner's transistors, compares and runs the record."""
-import math
-import os
 import subprocess
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import model_fit as fit  # noqa: E402
-from measure import MeasureError, column, read_columns  # noqa: E402
+import trim  # noqa: E402
+import trim_bench  # noqa: E402
+from decks import (FIXTURE, ROOT, BenchError, columns, environment, print_figures, pwl,  # noqa: E402
+                   spice, top_includes)
+from measure import MeasureError  # noqa: E402
 
-ROOT = Path(__file__).resolve().parents[2]
 MODEL_SOURCE = ROOT / "model" / "acarect.va"
-SURROUNDINGS = ROOT / "benches" / "surroundings.inc"
-FIXTURE = ROOT / "benches" / "fixture.inc"
 RECORD = ROOT / "tests" / "cases" / "bridge_record.txt"
 RECORD_SETTLE = 0.0  # s after each release before the integration starts: the record counts the release
 PD_EDGE = 10e-9  # s
 INSTANCE = "vdd 0 inp inn vret iref pd iout"
-
-
-class BenchError(Exception):
-    pass
-
-
-# ENVIRONMENT
-
-def environment():
-    names = ["SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_CORNER", "SIGNOFF_VDD",
-             "SIGNOFF_TEMP", "SIGNOFF_VCM", "SIGNOFF_VRET", "SIGNOFF_VLOAD"]
-    missing = [name for name in names if not os.environ.get(name)]
-    if missing:
-        raise BenchError("not set: " + " ".join(missing))
-    return {name[len("SIGNOFF_"):].lower(): os.environ[name] for name in names}
-
-
-def top_includes():
-    """The top level and the wire loads that surroundings.inc adds to the leaf cells."""
-    includes = []
-    for line in SURROUNDINGS.read_text().splitlines():
-        words = line.split()
-        if len(words) == 2 and words[0].lower() == ".include":
-            path = words[1]
-            if path == "netlists/acarect.sp" or path.startswith("netlists/wires/"):
-                includes.append(ROOT / path)
-    if ROOT / "netlists/acarect.sp" not in includes:
-        raise BenchError(f"{SURROUNDINGS} no longer includes netlists/acarect.sp")
-    return includes
+TRANSISTOR_PINS = "cal cmp trim5 trim4 trim3 trim2 trim1 trim0"
 
 
 # DECKS
-
-def pwl(points):
-    body = " ".join(f"{time:.9g} {value:.9g}" for time, value in points)
-    return f"pwl({body})"
-
 
 def sources(env, vid_points, pd_points):
     return "\n".join([f"vsup vdd 0 {env['vdd']}", f"vcm cm 0 {env['vcm']}",
@@ -66,7 +32,16 @@ def parameter_lines(env):
                       f".temp {env['temp']}"])
 
 
-def transistor_deck(env, segments):
+def code_sources(env, code):
+    """CAL low and the TRIM pins at a code."""
+    vdd = float(env["vdd"])
+    lines = ["vcal cal_src 0 0"]
+    lines += [f"vtrim{bit} trim{bit}_src 0 {level * vdd:g}"
+              for bit, level in zip(reversed(range(trim.BITS)), trim.code_bits(code))]
+    return "\n".join(lines)
+
+
+def transistor_deck(env, segments, code):
     includes = "\n".join(f".include {path}" for path in top_includes())
     stop = fit.stop_time(segments)
     return f"""acarect model bench, transistors
@@ -74,12 +49,13 @@ def transistor_deck(env, segments):
 .include {env['netlist']}
 {includes}
 .include {FIXTURE}
-xdut {INSTANCE} acarect
+xdut {INSTANCE} {TRANSISTOR_PINS} acarect
 {sources(env, fit.vid_pwl(segments), fit.pd_pwl(segments, float(env['vdd'])))}
+{code_sources(env, code)}
 
 .control
 save i(vload) i(vsup) i(vretm) v(iref)
-tran 20n {stop:.9g}
+tran 20n {stop:.9g} 0 50n
 let iout = -i(vload)
 let isup = -i(vsup)
 let iret = i(vretm)
@@ -92,11 +68,20 @@ wrdata transistors.dat iout isup iret viref
 """
 
 
+def gain_card(values, code):
+    """Each half's current gain through the resistor, and the string scaled by the fitted resistance."""
+    scale = values["r_ret"] / trim.resistance(code)
+    return {"a_pos": values["g_pos"] * values["r_ret"], "a_neg": values["g_neg"] * values["r_ret"],
+            "code": code, "r_fixed": trim.R_FIXED * scale, "r_step": trim.R_STEP * scale}
+
+
 def model_card(env, values):
-    names = ["g_pos", "g_neg", "vos", "vdz", "i0", "bandwidth", "t_wake", "idd", "ipd", "r_ret", "r_ref"]
+    names = ["a_pos", "a_neg", "code", "r_fixed", "r_step", "vos", "vdz", "i0", "bandwidth", "t_wake",
+             "idd", "ipd", "r_ref"]
     names += [f"{name}_{half}" for half in ("pos", "neg")
               for name in ("t_dead", "t_rise", "overshoot", "t_overshoot")]
-    body = "\n+ ".join(f"{name}={values[name]:.9g}" for name in names)
+    body = "\n+ ".join(f"{name}={values[name]:.9g}" if name != "code" else f"code={values[name]:d}"
+                        for name in names)
     return f"* model parameters fitted at corner {env['corner']} by python/acarect/model_bench.py\n" \
            f".model acarect_model acarect {body}\n"
 
@@ -155,24 +140,6 @@ def record_pd(bursts, vdd, stop):
 
 # RUNS
 
-def spice(folder, deck_name, text, osdi=None):
-    (folder / deck_name).write_text(text)
-    # the kit's ss pshort bins carry a negative Pclm, which ngspice's model check rejects
-    init = ["set num_threads=1", "set ngbehavior=hsa", "set ng_nomodcheck", "set norefvalue"]
-    if osdi:
-        init.append(f"osdi {osdi}")
-    (folder / ".spiceinit").write_text("\n".join(init) + "\n")
-    log = folder / (Path(deck_name).stem + ".log")
-    with open(log, "w") as handle:
-        result = subprocess.run(["ngspice", "-b", deck_name], cwd=folder, stdout=handle,
-                                stderr=subprocess.STDOUT)
-    if result.returncode != 0:
-        raise BenchError(f"ngspice exited {result.returncode} on {deck_name}; see {log}")
-    for line in log.read_text(errors="replace").splitlines():
-        if line.lower().startswith("error") or "simulation(s) aborted" in line.lower():
-            raise BenchError(f"ngspice reported '{line.strip()}' on {deck_name}; see {log}")
-
-
 def compile_model(folder):
     target = folder / "acarect.osdi"
     log = folder / "openvaf.log"
@@ -187,22 +154,16 @@ def compile_model(folder):
     return target
 
 
-def columns(path, names):
-    data = read_columns(path)
-    result = {"time": column(data, "time")}
-    for name in names:
-        result[name] = column(data, name)
-    return result
-
-
 def main():
     env = environment()
     folder = Path(env["dir"])
     segments = fit.schedule()
 
-    spice(folder, "transistors.sp", transistor_deck(env, segments))
+    code, _, _ = trim_bench.search(env, folder)
+    spice(folder, "transistors.sp", transistor_deck(env, segments, code))
     transistors = columns(folder / "transistors.dat", ["iout", "isup", "iret", "viref"])
     values = fit.parameters(transistors, segments)
+    values.update(gain_card(values, code))
     (folder / "parameters.spice").write_text(model_card(env, values))
 
     osdi = compile_model(folder)
@@ -225,7 +186,7 @@ def main():
     ideal = fit.ideal_charge(time, bridge, windows)
     charge_error = 100 * (delivered / ideal - 1)
 
-    figures = [("err_pct", abs(errors["compare_pos"])), ("err_pct", abs(errors["compare_neg"])),
+    figures = [("code", code), ("err_pct", abs(errors["compare_pos"])), ("err_pct", abs(errors["compare_neg"])),
                ("err_pos_pct", errors["compare_pos"]), ("err_neg_pct", errors["compare_neg"]),
                ("g_pos_us", values["g_pos"] * 1e6), ("g_neg_us", values["g_neg"] * 1e6),
                ("vos_mv", values["vos"] * 1e3), ("vdz_mv", values["vdz"] * 1e3),
@@ -247,10 +208,7 @@ def main():
                 ("model_burst_neg_pct", bursts_error["burst_neg"]),
                 ("charge_err_pct", abs(charge_error)), ("charge_err_signed_pct", charge_error),
                 ("charge_delivered_nc", delivered * 1e9), ("charge_ideal_nc", ideal * 1e9)]
-    for name, value in figures:
-        if not math.isfinite(value):
-            raise BenchError(f"{name} is not a finite number")
-        print(f"{name} = {value:.6g}")
+    print_figures(figures)
 
 
 if __name__ == "__main__":

@@ -6,6 +6,9 @@ ROOT = Path(__file__).resolve().parents[2]
 HOLD_US = 30
 EDGE_US = 0.1
 DELAY_US = 1
+NOMINAL_CODE = 28
+# after the staircase: +100 and -100 mV at code 0, then at code 63
+TRIM_STEPS = [(0, 100), (0, -100), (63, 100), (63, -100)]
 
 
 def levels_mv():
@@ -37,11 +40,53 @@ def pwl(levels):
     return "\n".join(lines)
 
 
+def trim_sources(start_us):
+    """Each TRIM bit at the nominal code until start_us, then one code per step of TRIM_STEPS."""
+    lines = []
+    for bit in reversed(range(6)):
+        def level(code):
+            return "{vdd}" if code >> bit & 1 else "0"
+        points = [f"0 {level(NOMINAL_CODE)}"]
+        previous = NOMINAL_CODE
+        for index, (code, _) in enumerate(TRIM_STEPS):
+            edge = start_us + index * HOLD_US + DELAY_US
+            points += [f"{edge:g}u {level(previous)}", f"{edge + 0.01:g}u {level(code)}"]
+            previous = code
+        lines.append(f"vtrim{bit} trim{bit}_src 0 pwl(" + " ".join(points) + ")")
+    return "\n".join(lines)
+
+
+def trim_measures(start_us):
+    """Margins at the end of each step of TRIM_STEPS, printed under one name for each margin."""
+    lines = []
+    for index, (code, level) in enumerate(TRIM_STEPS):
+        at = start_us + (index + 1) * HOLD_US
+        side = "pos" if level > 0 else "neg"
+        lines += [f"meas tran g_c{code}_{side} find v(xdut.g) at={at:g}u",
+                  f"meas tran x_c{code}_{side} find v(xdut.x) at={at:g}u",
+                  f"meas tran drop_c{code}_{side} find v(xdut.vsense) at={at:g}u",
+                  f"meas tran xt_c{code}_{side} find v(xdut.xt) at={at:g}u",
+                  f"meas tran xb_c{code}_{side} find v(xdut.xb) at={at:g}u"]
+        if level > 0:
+            lines += [f"let g_high_margin_v = v(vdd)[0] - g_c{code}_{side}",
+                      f"let nf_vds_v = xt_c{code}_{side} - x_c{code}_{side}",
+                      "print g_high_margin_v nf_vds_v"]
+        else:
+            lines += [f"let g_low_v = g_c{code}_{side}",
+                      f"let pf_vsd_v = x_c{code}_{side} - xb_c{code}_{side}",
+                      "print g_low_v pf_vsd_v"]
+        lines += [f"let force_drop_mv = 1e3 * abs(drop_c{code}_{side} - v(vret)[0])",
+                  "print force_drop_mv"]
+    return "\n".join(lines)
+
+
 def deck():
     levels = levels_mv()
     count = len(levels)
     # one unsampled step at the first level, so the run's operating point has time to settle
     steps = levels[:1] + levels
+    trim_start_us = (count + 1) * HOLD_US
+    steps += [level for _, level in TRIM_STEPS]
     # ends of the settled steps at -100 mV (the first sampled one), 0 mV and +100 mV
     neg_fs_us = 2 * HOLD_US
     zero_us = (steps.index(0) + 1) * HOLD_US
@@ -58,11 +103,16 @@ def deck():
 vsup vdd 0 {{vdd}}
 vcm cm 0 {{vcm}}
 vpd pd_src 0 0
+vcal cal_src 0 0
 {pwl(steps)}
 
+* TRIM
+* code {NOMINAL_CODE} over the staircase, then codes 0 and 63 at both ends of the range
+{trim_sources(trim_start_us)}
+
 .control
-save v(vid) i(vload) v(xdut.g) i(vsup) i(vretm) {" ".join(tail_b)}
-tran {HOLD_US}u {(count + 1) * HOLD_US}u
+save v(vid) v(vdd) i(vload) v(xdut.g) i(vsup) i(vretm) v(xdut.x) v(xdut.xt) v(xdut.xb) v(xdut.vsense) v(vret) {" ".join(tail_b)}
+tran {HOLD_US}u {trim_start_us + len(TRIM_STEPS) * HOLD_US}u
 
 * G against the second stage's rails: settled at -100 and +100 mV, and its extremes over the steps
 * after the first, which only lets the operating point settle
@@ -86,6 +136,18 @@ let tail_b_neg_ua = tail_b_neg_a * 1e6
 let tail_b_pos_ua = tail_b_pos_a * 1e6
 let tail_b_change_pct = 100 * (tail_b_pos_a / tail_b_neg_a - 1)
 print tail_b_neg_ua tail_b_pos_ua tail_b_change_pct
+
+* margins at full scale at the nominal code, then at codes 0 and 63
+meas tran xt_nominal find v(xdut.xt) at={pos_fs_us}u
+meas tran x_nominal_pos find v(xdut.x) at={pos_fs_us}u
+meas tran xb_nominal find v(xdut.xb) at={neg_fs_us}u
+meas tran x_nominal_neg find v(xdut.x) at={neg_fs_us}u
+let g_high_margin_v = v(vdd)[0] - g_pos_fs_v
+let nf_vds_v = xt_nominal - x_nominal_pos
+let g_low_v = g_neg_fs_v
+let pf_vsd_v = x_nominal_neg - xb_nominal
+print g_high_margin_v nf_vds_v g_low_v pf_vsd_v
+{trim_measures(trim_start_us)}
 
 * one sample at the end of each step
 linearize v(vid) i(vload)

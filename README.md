@@ -3,12 +3,15 @@
 acarect is a precision full-wave transconductor for mixed-signal microcontrollers on SKY130. It turns
 a resistive bridge's differential voltage of up to ±100 mV into a rectified sink current at 100 µS,
 10 µA at full scale, for the integrating capacitor of the microcontroller's charge-balancing converter.
-The gain is set by one 100 kΩ res_high_po resistor, both polarities have the same gain, and a small
-input gives no dead zone. Firmware wakes the block for short bursts, so it settles within 20 µs of
-power-down release, helped by a one-shot that precharges its slow bias and mirror lines. Every
-block is a hand-written transistor-level SPICE netlist on the kit's devices, sized from gm/ID
-tables that ngspice sweeps of the kit produce, and the rectifier core is drawn by a short gdstk
-script, checked and extracted.
+The gain is set by a res_high_po gain resistor of about 100 kΩ, both polarities have the same gain,
+and a small input gives no dead zone. A six-bit production trim selects a tap of that resistor, and a
+calibration mode compares it with a reference string fed by a copy of IREF, so that a test program's
+search sets the gain to 80·IREF/VRET, 100 µS, at every corner. Firmware wakes the block for short
+bursts, so it settles within 20 µs of power-down release, helped by a one-shot that precharges its
+slow bias and mirror lines. Every block is a hand-written transistor-level SPICE netlist on the kit's
+devices, sized from gm/ID tables that ngspice sweeps of the kit produce, except the trim's strings and
+switch trees, which a short script types out; the rectifier core is drawn by a short gdstk script,
+checked and extracted.
 
 ## Block diagram
 
@@ -18,13 +21,19 @@ script, checked and extracted.
        │   │ pair B (X against VRET)     │       │      sensor_p ─► 1:1 PMOS mirror ─┐         │
  X  ◄──┼───│ folded cascode, Miller stage│       │ PF (pfet_01v8_lvt, body X) ─► sensor_n ◄─┘ │
 VRET ──┘   └─────────────────────────────┘       │      sensor_n ─► 1:10 output mirror ─► IOUT│
- X ── rret (100 kΩ) ── VRET                      └─────────────────────────────────────────────┘
- IREF, PD ─► bias ─► cascoded currents to dda and rect_core; release one-shot (boost)
+                                                 └─────────────────────────────────────────────┘
+ X ── rtrim: 83.78 kΩ ── T0 ── 0.579 kΩ ── T1 … T63      force tree (TRIM) joins T_code to VRET;
+                                                       sense tree (TRIM) joins it to the dda's
+                                                       VRET input (sense), which draws no current
+ IREF ─► bias: regulated input at about 0.1 V; cascoded currents to dda, rect_core and cmp;
+         release one-shot (boost); in CAL a cascoded 1:1 IREF copy into rref's top
+ rref: 8·(Rg − r/2) at every code, sense tree (TRIM) ─► cmp ◄── VRET ─► CMP (high: Rg above target)
  core_support: rect_core's cascode lines, power-down clamps, wake-up aids and release precharge
 ```
 
 The dda drives the tied gates of two complementary source followers whose sources meet at X. The
-loop forces V(X) − VRET = Vid, so Vid/R flows through the resistor, through NF for a positive input and
+loop forces V(X) − V(T_code) = Vid, so Vid/Rg flows through the selected length of the gain
+resistor, Rg = 83.78 kΩ + code · 0.579 kΩ at the typical sheet, through NF for a positive input and
 through PF for a negative one. Each follower's drain enters a flipped-voltage-follower current sensor.
 sensor_p's current returns through a 1:1 mirror into sensor_n, whose shunt drives the 1:10 output
 mirror. The quiescent currents of the sensors are removed, and 10·Ib_n is removed about 5 % short
@@ -46,9 +55,12 @@ therefore be present in power-down too.
 | VDD, VSS | 1.71 … 1.98 V, 0 V | supply |
 | INP, INN | common mode 0.85 … 1.0 V, Vid ±100 mV | bridge input |
 | VRET | 0.8 V | return of the gain resistor |
-| IREF | 1 µA into the pin, also in power-down | reference current; times the release one-shot |
+| IREF | 1 µA into the pin, also in power-down; about 0.1 V awake | reference current; times the release one-shot and sets the trimmed gain |
 | PD | CMOS, high = off | power-down |
-| IOUT | 0.5 V load | sinks 10·\|Vid\|/R |
+| IOUT | 0.5 V load | sinks 10·\|Vid\|/Rg |
+| TRIM[5:0] | CMOS, static | gain code; 0 is the shortest gain resistor, the highest gain; 28 gives 100 kΩ at the typical sheet |
+| CAL | CMOS, high = on | calibration: rref, its IREF copy and cmp on; the main path keeps running |
+| CMP | CMOS output | high while Rg is above VRET/(8·IREF); low in power-down and with CAL low |
 
 ## Results
 
@@ -166,7 +178,7 @@ that failed is on the pending list.
 Each installs the Python packages it needs with pip when one fails to import, and builds the
 layout that the extraction of rect_core reads, so on a fresh clone these two commands are all.
 
-Other targets: `make unit` (pytest only), `make kitlib` (the whole circuit at tt through the kit's
+Other targets: `make unit` (pytest only), `make trim-netlists` (netlists/rtrim.sp, rref.sp and their wire loads), `make kitlib` (the whole circuit at tt through the kit's
 sky130.lib.spice), `make layout` (build/gds/rect_core.gds), `make signoff`
 (layout and sign-off only), `make layout-plot` (doc/rect_core_layout.png), `make crossings` (the
 crossing corners, doc/crossings.md), `make tables` (the gm/ID tables), `make datasheet`
@@ -177,18 +189,18 @@ crossing corners, doc/crossings.md), `make tables` (the gm/ID tables), `make dat
 
 The model is an OSDI device: load it with `osdi build/model/acarect.osdi` in ngspice's .spiceinit
 and instantiate `Nacarect VDD VSS INP INN VRET IREF PD IOUT acarect_model` with
-`.model acarect_model acarect g_pos=... g_neg=...`; each corner's fitted card is
+`.model acarect_model acarect a_pos=... a_neg=... code=...`; each corner's fitted card is
 build/signoff/acarect/spec/model/CORNER/parameters.spice after a whole run.
 
 ## Files
 
 | path | contents |
 |---|---|
-| netlists/ | bias, dda, rect_core, core_support, rret and the top acarect.sp; estimated wire loads of the undrawn blocks in netlists/wires/ |
+| netlists/ | bias, dda, rect_core, core_support, cmp and the top acarect.sp, hand-written; rtrim and rref with their wire loads, typed out by netlists/trim_netlists.py (`make trim-netlists`); estimated wire loads of the undrawn blocks in netlists/wires/ |
 | layout/ | rect_core.py, the gdstk script that draws rect_core |
 | model/ | acarect.va, the Verilog-A model |
 | benches/ | ngspice decks of every row, one short bench per block, and kitlib.sp, the whole circuit through the kit's own library |
-| python/acarect/ | gm/ID tables, measurement code, the dc staircase generator, the model bench and its fit, plots and curves, the datasheet tables, the crossings table, the layout picture |
+| python/acarect/ | gm/ID tables, measurement code, the dc staircase generator, the trim bench and its search, the model bench and its fit, plots and curves, the datasheet tables, the crossings table, the layout picture |
 | tables/ | gm/ID tables (generated by python/acarect/gmid.py) |
 | signoff/ | the locked limits, the sign-off configurations (acarect, rect_core) and the pending list |
 | crossings/ | the configuration of the crossing corners, outside the sign-off |

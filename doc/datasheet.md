@@ -3,12 +3,13 @@
 acarect converts a bridge voltage of ±100 mV into a rectified sink current of 100 µS, 10 µA at full
 scale, into a load held at 0.5 V: the integrator of a microcontroller's charge-balancing converter.
 It runs from 1.71 to 1.98 V over −40 to 85 °C on SKY130, takes a 1 µA reference current and a 0.8 V
-return voltage from the microcontroller, and is woken by firmware for short bursts.
+return voltage from the microcontroller, and is woken by firmware for short bursts. A six-bit
+production trim sets the gain against those two references.
 
 Unless a line says otherwise, figures come from the whole sign-off run of this revision
 (`signoff run signoff/acarect.toml --release`), with rect_core from its extracted layout
-(capacitance only) and bias, core_support, dda and rret from their schematics with estimated wire
-loads; each run's cells.spice names the cells it took from a layout. The wake and burst figures
+(capacitance only) and bias, cmp, core_support, dda, rref and rtrim from their schematics with
+estimated wire loads; each run's cells.spice names the cells it took from a layout. The wake and burst figures
 come from the wake and burst benches of the same run. Model figures come from the model bench of
 the same run: the Verilog-A model with parameters fitted to that corner's transistors.
 
@@ -18,10 +19,13 @@ the same run: the Verilog-A model with parameters fitted to that corner's transi
 |---|---|---|
 | VDD, VSS | 1.71 … 1.98 V, 0 V | supply |
 | INP, INN | common mode 0.85 … 1.0 V, Vid = V(INP) − V(INN) within ±100 mV | bridge input, gates only |
-| VRET | 0.8 V | return of the 100 kΩ gain resistor; carries Vid/R |
-| IREF | 1 µA into the pin, about 0.66 V, in power-down too | reference current; it also times the release pulse, so it must be present while PD is high |
+| VRET | 0.8 V | return of the gain resistor; carries Vid/Rg; the comparator's reference in calibration |
+| IREF | 1 µA into the pin, about 0.1 V awake and 0.5 to 0.6 V in power-down, in power-down too | reference current; it times the release pulse, so it must be present while PD is high, and it sets the trimmed gain |
 | PD | CMOS, high = power-down | power-down |
-| IOUT | 0.5 V | sinks 10·\|Vid\|/R plus the pedestal |
+| IOUT | 0.5 V | sinks 10·\|Vid\|/Rg plus the pedestal |
+| TRIM[5:0] | CMOS, static | gain code; Rg = 83.78 kΩ + code · 0.579 kΩ at the typical sheet; 28 gives 100 kΩ |
+| CAL | CMOS, high = calibration | turns on the reference string, its IREF copy and the comparator; the main path keeps running |
+| CMP | CMOS output | high while Rg is above VRET/(8·IREF); low in power-down and with CAL low |
 
 ## Operating conditions
 
@@ -41,16 +45,55 @@ Only a 0.5 V load has been simulated; the output's compliance at other voltages 
 
 The output follows
 
-    IOUT = 10 · |Vid − Vos| / R + I0
+    IOUT = 10 · |Vid − Vos| / Rg + I0
 
-with R the 100 kΩ res_high_po resistor between the internal node X and VRET. Both polarities use
-the same resistor, so the halves match to within the mirrors' errors, while the absolute gain follows
-R: about −9 % at ss_cold and +13 % at ff_hot, where the kit's resistor corners are high and low.
-Neither gain nor offset is trimmed.
+with Rg the length of the res_high_po gain string between the internal node X and the tap that
+TRIM selects. The loop holds X against that tap through a sense tree that carries no current, and
+a force tree returns the current from the tap to VRET, so its switches' resistance does not count.
+Both polarities use the same resistor, so the halves match to within the mirrors' errors. At a
+fixed code the absolute gain follows the resistor: at code 28 about −9 % at ss_cold and +13 % at
+ff_hot, where the kit's resistor corners are high and low. The gain trim below removes that; the
+offset is not trimmed.
 
 I0 comes from removing ten copies of sensor_n's quiescent current about 5 % short, below the output
 cascodes, so the output is a sink at zero input. At ff_hot the followers NF and PF both carry a few
 nanoamperes at Vid = 0, which adds about 32 nA to I0 there.
+
+## Gain trim
+
+The gain string is 83.78 kΩ from X to the first tap, then 63 steps of 0.579 kΩ, at the typical
+sheet; every section is built from two res_high_po units of one width. The reference string rref
+repeats each unit of the gain string eight times, its fixed section four short units short, so the
+tap that TRIM selects there reads 8·IREF·(Rg − r/2) whatever the sheet and the temperature. In
+calibration a cascoded copy of the IREF pin's current feeds rref, and the comparator cmp compares
+that tap with VRET: CMP is high while Rg is above VRET/(8·IREF). The code with CMP low nearest the
+top leaves Rg within half a step of VRET/(8·IREF), so the gain is 80·IREF/VRET, 100 µS, to within
+the mirrors' errors. The IREF pin is regulated at about 0.1 V, where the 100 MΩ beside the bench's
+source takes 0.1 % of the reference.
+
+The test program, or firmware, runs a six-step search:
+
+1. Apply the supply, VRET and IREF as in operation, PD low, CAL high and TRIM = 0, and wait 40 µs
+   for the reference string's copy of IREF to settle (22 to 28 µs to 0.1 %).
+2. For each bit from TRIM[5] down to TRIM[0], set it, wait 10 µs and read CMP. CMP low keeps the
+   bit, CMP high clears it. The comparator answers half a step of overdrive within «CMPT».
+3. Store the code found, apply it to TRIM and set CAL low.
+
+The trim bench (`trim` in signoff/acarect.toml, python/acarect/trim_bench.py) plays this search on
+the transistors at each corner and in each of 20 mismatch runs, all in one transient so that a
+mismatch run is one chip throughout, then sets CAL low and reads each half's transconductance as
+the slope over ±25, ±50 and ±75 mV:
+
+«TRIMTABLE»
+
+Over 20 mismatch runs at tt each half's trimmed gain error has «TRIMMC». The trim corrects the
+gain resistor only; the 1:10 output mirror (both halves) and the 1:1 mirror (positive half) keep
+their spread, and the copy of IREF for rref adds 0.42 % (σ, bias bench). The output mirror's current gain
+is also «MIRROR» high as a slope between 50 and 100 mV (function bench), which the trim does not
+see.
+
+Trimmed at 27 °C and used at another temperature, the gain follows the resistor: at tt, trimmed
+at 27 °C, it moves «DRIFT» (trim bench at tt, the code kept and the temperature changed).
 
 ## Electrical characteristics
 
@@ -280,15 +323,12 @@ release and stopping when PD rises leaves only the settled transfer. A 70 µs bu
 draws about 44 µA × 14 % ≈ 6.2 µA from VDD on average, plus the 1 µA of IREF at all times and
 21 nA or less in power-down: about 7.2 µA in all.
 
-**Gain and offset.** Both are untrimmed. The current gain, IOUT over the resistor's current, is
-10.07 … 10.09 at every corner, so nearly all of the absolute gain error is the resistor's value:
-g₊ = 91.2 µS at ss_cold and 113.3 µS at ff_hot against 100 µS. The offset is 3.46 mV as
-|mean| + 3σ of 20 mismatch runs at tt, and the halves' slopes match within −1.54 … +1.58 % over the
-same runs. The later production gain trim against an on-chip reference resistor would enter at the
-gain resistor: the ratio of rret to a reference res_high_po resistor, measured once, gives the gain
-to the precision of the 10:1 current gain, and the trim would then either scale the count in
-firmware or select a tap of rret, with the dda's pair B sensing X at the chosen tap so that no
-switch resistance counts.
+**Gain and offset.** Trim the gain once, at test, with the search above, and store the code; the
+references the microcontroller supplies then set the gain, 80·IREF/VRET. Without the trim, at
+code 28, the gain follows the resistor (about −9 % at ss_cold and +13 % at ff_hot). The offset is
+not trimmed: «OFFSET» as |mean| + 3σ of 20 mismatch runs at tt. A zero-input count (bridge
+excitation off) reads I0 + 10·|Vos|/Rg; subtracting it removes I0 and leaves the offset as an
+error of 0 to 2·|Vos| in |Vid|, depending on the polarity.
 
 ## Layout
 

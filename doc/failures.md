@@ -280,6 +280,46 @@ The rows stay on the pending list with these figures.
   (scratch transistor runs of bursts at 0, ±2, ±10 and ±50 mV and of the whole record); the
   datasheet gives the per-burst differences.
 
+## Gain trim
+
+- **The copy of IREF for rref spread by 0.98 % (σ over 20 runs at tt).** The first regulated
+  input held the pin at 0.1 V with a weak-inversion reference device, W·L 160 µm², and its copy
+  of the same size; in weak inversion the current's spread is gm/ID times the threshold's, about
+  0.9 %, and the trimmed gain took it one to one: |mean| + 3σ of 5.2 % and 4.8 % for the two halves
+  against 3 % (trim bench, 20 runs at tt). Tried: the pair in triode at a large overdrive, where
+  the threshold spread matters less, but there the copy's current moves 0.7 to 0.85 % for each
+  millivolt between the two drains, against amp B's 3.4 mV of offset; and a large pair on nref
+  itself, which matched to 0.16 % but stretched bias_wake to 5.6 µs. Fix: in CAL the pin current
+  moves to a 3760 µm² pair of its own, on a gate line that an LVT chain holds at nref's level
+  outside CAL, with amp B's pair and the PMOS mirror enlarged: σ 0.42 % (bias bench, 20 runs at
+  tt), at the cost of 22 to 28 µs of settling after CAL rises, which the search now waits for.
+- **The loop bench read the force tree's drop as loop error.** V(X) − VRET − Vid reached −1.7 and
+  +1.5 mV at code 0 and ±100 mV, against ±1 mV: with the trim the loop holds X against the tap that
+  the sense tree selects, and the force tree's drop of up to 2.6 mV at ss_cold lies between that
+  tap and the VRET pin. Fix: the error is read against the sense node, and the drop is printed
+  beside it.
+- **Calibration current 9.1 µA at ff_hot against 8 µA.** The last decision of the search was
+  marginal there and left CMP high, and the bench's 1 MΩ on CMP then took 2 µA from VDD. Fix, in the
+  bench: the microcontroller's input is 2 pF with 100 MΩ of leakage.
+- **cmp's response at ff_hot, 2.32 µs in its first cut against the 2 µs it was sized for.** With
+  +2.3 mV held the first stage's output parks 0.37 V below the mirror's diode voltage, while the
+  second stage switches near 1.2 V, and 60 nA of signal current climbs that at 0.35 V/µs. A second
+  stage of L = 9 met ff_hot but failed tt and ss_cold. The search gives each step 10 µs, so the row
+  cmp_response is 4 µs and the first cut stays.
+- **Simulation time five to six times that of the revision without the trim.** The trim adds about
+  400 transistors and 640 resistor units, each res_high_po with an internal node and two
+  capacitors and each MOS with its body network, so every iteration costs more (function bench at
+  tt: 6.4 s before, 25 s after, with the same iteration count). The wake, burst, trim and model
+  transients now limit their steps to 50 ns instead of 10 or 20 ns; at tt the wake figures moved
+  by 2 % or less (wake-up at −100 mV 8.23 against 8.37 µs, peak 2.395 against 2.407). The loop
+  bench's fallback operating points take 1 µs steps instead of 0.1 µs; skipping gmin and source
+  stepping before them (`optran 0 0 0` and `1 0 0`) made the transient operating point fail with
+  "timestep too small".
+- **The output mirror's current gain is 0.3 % high at tt and 0.5 % at ff_hot** (slope between 50
+  and 100 mV, function bench), against 0.2 %; the trim does not see it. Tried: vcn with four
+  diode units instead of five, which raises the cascode line and brings the gain to +0.16 % at tt
+  and +0.22 % at ff_hot, but takes sensor_n's follower at ff_hot from 0.090 to 0.062 V. Not kept.
+
 ## Known behaviour, not fixed
 
 - For small inputs G crosses the gate gap at about Vid/(R·C_GX), so the zero crossing is slow. The dc
