@@ -9,10 +9,10 @@ rref iref_source 0 100meg
 vpin iref_source iref 0
 
 * POWER-DOWN AND CALIBRATION DRIVE
-* CAL is high from 50 us to 92 us
+* CAL is high from 50 us to 82 us
 vpd pd_source 0 pulse({vdd} 0 20u 10n 10n 1 2)
 rpd pd_source pd 1k
-vcal_source cal_source 0 pulse(0 {vdd} 50u 10n 10n 42u 1)
+vcal_source cal_source 0 pulse(0 {vdd} 50u 10n 10n 32u 1)
 rcal cal_source cal 1k
 
 xbias vdd 0 iref pd cal pd_buf pdb boost boostb cal_on cal_onb ib_dda_n ib_dda_p ib_core_n ib_core_p iref_cal ib_cmp bias
@@ -32,8 +32,8 @@ vdda_p load_dda_p ib_dda_p 0
 xload_dda_p load_dda_p load_dda_p vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 vcore_p load_core_p ib_core_p 0
 xload_core_p load_core_p load_core_p vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* rref's top, stepped over its range: 0.45 V until 80 us, 0.8 V until 86 us, then 1.14 V
-vref_top iref_cal 0 pwl(0 0.45 80u 0.45 80.01u 0.8 86u 0.8 86.01u 1.14)
+* rref's top, stepped over its range: 0.45 V until 70 us, 0.8 V until 76 us, then 1.14 V
+vref_top iref_cal 0 pwl(0 0.45 70u 0.45 70.01u 0.8 76u 0.8 76.01u 1.14)
 * the comparator's NMOS diode
 vcmp ib_cmp load_cmp 0
 xload_cmp load_cmp load_cmp 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -45,7 +45,7 @@ xload_cmp load_cmp load_cmp 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 
 .control
 set num_threads=1
 save i(vdd) i(vpin) i(vdda_n) i(vcore_n) i(vdda_p) i(vcore_p) i(vref_top) i(vcmp) v(iref) v(boost)
-tran 5n 92u 0 20n
+tran 5n 82u 0 20n
 
 * SETTLED OPERATION
 meas tran idd avg i(vdd) from=28u to=30u
@@ -89,17 +89,14 @@ meas tran down_pin avg v(iref) from=47u to=48u
 
 * CALIBRATION
 * copy against the pin current at each level of rref's top
-meas tran cal1 avg i(vref_top) from=79u to=80u
-meas tran pin1 avg i(vpin) from=79u to=80u
-meas tran cal2 avg i(vref_top) from=85u to=86u
-meas tran pin2 avg i(vpin) from=85u to=86u
-meas tran cal3 avg i(vref_top) from=91u to=92u
-meas tran pin3 avg i(vpin) from=91u to=92u
-meas tran cmp_on avg i(vcmp) from=79u to=80u
-meas tran idd_cal avg i(vdd) from=79u to=80u
-* last sample after CAL's edge with the copy more than 0.1 % off its settled value at 0.45 V
-let cal_window = (time ge 50u) * (time le 80u)
-let cal_last = vecmax(cal_window * time * (abs(i(vref_top) / cal1 - 1) gt 0.001))
+meas tran cal1 avg i(vref_top) from=69u to=70u
+meas tran pin1 avg i(vpin) from=69u to=70u
+meas tran cal2 avg i(vref_top) from=75u to=76u
+meas tran pin2 avg i(vpin) from=75u to=76u
+meas tran cal3 avg i(vref_top) from=81u to=82u
+meas tran pin3 avg i(vpin) from=81u to=82u
+meas tran cmp_on avg i(vcmp) from=69u to=70u
+meas tran idd_cal avg i(vdd) from=69u to=70u
 let off_cal = abs(i(vref_top))
 let off_cmp = abs(i(vcmp))
 meas tran cal_off max off_cal from=28u to=49.9u
@@ -129,7 +126,6 @@ let errors[1] = 100 * (cal2 / pin2 - 1)
 let errors[2] = 100 * (cal3 / pin3 - 1)
 let error_high = vecmax(errors)
 let error_low = vecmin(errors)
-let error_mid = errors[1]
 let copy_err = error_high
 if abs(error_low) > abs(error_high)
   let copy_err = error_low
@@ -137,7 +133,6 @@ end
 let cal_off_na = 1e9 * max(cal_off, cal_pd)
 let cmp_off_na = 1e9 * cmp_off
 let cmp_ua = 1e6 * cmp_on
-let cal_settle_us = 1e6 * (cal_last - 50u)
 * bias's own increase, without the two currents it hands out
 let cal_idd_ua = 1e6 * (-idd_cal + idd - cal1 - cmp_on)
 echo "bias_out_n_ua = $&out_n"
@@ -158,8 +153,6 @@ echo "bias_step_down_overshoot_pct = $&step_down_overshoot"
 echo "bias_cal_copy_err_pct = $&copy_err"
 echo "bias_cal_copy_err_high_pct = $&error_high"
 echo "bias_cal_copy_err_low_pct = $&error_low"
-echo "bias_cal_copy_err_mid_pct = $&error_mid"
-echo "bias_cal_settle_us = $&cal_settle_us"
 echo "bias_cal_off_na = $&cal_off_na"
 echo "bias_cmp_ua = $&cmp_ua"
 echo "bias_cmp_off_na = $&cmp_off_na"

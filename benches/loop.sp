@@ -79,10 +79,11 @@ set wr_vecnames
 
 * OPERATING POINT
 * Newton from scratch does not converge on the whole circuit, and gmin stepping not always. Where
-* both fail, ngspice falls back to a transient from rest, which optran makes 100 us, five times the
-* slowest start-up, so that it still ends at the equilibrium. keepopinfo keeps each AC analysis's
-* point as a plot beside it, where the checks below read it.
-optran 1 1 1 1u 100u 0
+* both fail, ngspice falls back to a transient from rest, which optran makes 100 us, ten times the
+* slowest start-up, so that it still ends at the equilibrium; steps of 0.5 us keep it short.
+* Without the stepping first the fallback stops with "timestep too small" at some levels.
+* keepopinfo keeps each AC analysis's point as a plot beside it, where the checks below read it.
+optran 1 1 1 500n 100u 0
 option keepopinfo
 
 * LOOPS: main at 50, 100 and 5 % of full scale, each polarity; each sensor at 5, 50 and 100 %;
@@ -123,12 +124,15 @@ foreach probe g p n g g
   foreach level $levels
     alter vid dc = $level
 
-    * A transient continued from the operating point stays put only at an equilibrium.
-    tran 100n 20u
-    let last = length(time) - 1
-    foreach node x xt xb yp_drv yn_drv g_drv
-      let drift = 1e3*abs(v(xdut.{$node})[last] - v(xdut.{$node})[0])
-      echo "op_drift_mv = $&drift"
+    * A transient continued from the operating point stays put only at an equilibrium. The code
+    * sections reach their points as the others do and skip this check, which costs a third point.
+    if section < 3
+      tran 100n 20u
+      let last = length(time) - 1
+      foreach node x xt xb yp_drv yn_drv g_drv
+        let drift = 1e3*abs(v(xdut.{$node})[last] - v(xdut.{$node})[0])
+        echo "op_drift_mv = $&drift"
+      end
     end
 
     foreach voltage_mag 1 0

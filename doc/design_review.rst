@@ -368,8 +368,10 @@ names another run.
        1.5 % fails.
      - the plan's trim budget was wrong
      - Budget per half: ±1 % at the corners, |mean| + 3σ ≤ 3 % over 20 runs at tt with today's
-       mirrors. The IREF copy for rref enters the trimmed gain one to one, so its pin device in
-       CAL is a 3760 µm² pair of its own with the copy's drain held at the pin's voltage.
+       mirrors. The IREF copy for rref enters the trimmed gain one to one as well; its drain is
+       held at the pin's voltage, but its weak-inversion pair spreads by about 1 %, which the budget
+       did not hold. A larger pair of its own in CAL reached 0.42 % and broke the start-up
+       (doc/failures.md, Gain trim); the mismatch rows are listed.
      - trim bench: «T12»
    * - 13
      - ss_cold, tree switches at 0.8 V on 1.71 V: transmission gates drop 18 to 25 mV at full

@@ -21,8 +21,7 @@ XMNL3 pd_late pdb_late VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 p
 * The pin is held at vr by amp A driving the gate line nref, so IREF meets the source's
 * 100 MOhm at about 0.1 V. In power-down and for 0.15 us after it XMNPD makes XMNREF a diode
 * again, so nref keeps its level through the release and the one-shot's copy is timed from IREF.
-XMNRW IREF cal_onb nr VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ switch, open in CAL, 0.5 mV at 1 uA
-XMNREF nr nref VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=8 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ W/L 2.5 in weak inversion, saturated at 0.09 V, gm/ID 20 at L=8, tt table: 0.061 uA/um
+XMNREF IREF nref VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=8 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ W/L 2.5 in weak inversion, saturated at 0.09 V, gm/ID 20 at L=8, tt table: 0.061 uA/um
 XMNPD IREF pd_late nref VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ diode switch, on in power-down
 XMNSU VDD IREF nref VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ start-up, conducts only while the pin stands a threshold above nref
 * AMPLIFIER LINE
@@ -44,9 +43,6 @@ XRR8 r7 r8 VSS sky130_fd_pr__res_high_po w=0.35 l=110
 XRR9 r8 VSS VSS sky130_fd_pr__res_high_po w=0.35 l=110
 * amp A: PMOS pair for inputs near VSS, NMOS mirror load; nref rises with the pin
 XMPAT sa vab VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ tail, repeat of MPAB
-* more tail in CAL, where ncal's gates join nref
-XMPATC sac vab VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=8 $ eight MPAT, 1 uA, for the loop with ncal
-XMPATS sa cal_onb sac VDD sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ switch, open without CAL
 XMPA1 da IREF sa VDD sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ small gate, as the tail's step at the release couples into the pin through it; gm/ID 15 at L=4, tt table: 0.071 uA/um
 XMPA2 nref vr sa VDD sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ repeat of MPA1
 XMNA1 da da VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ gm/ID 18 at L=4, tt table: 0.23 uA/um
@@ -133,45 +129,25 @@ XMPN3 cal_on cal_onb VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=
 XMNN3 cal_on cal_onb VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * CALIBRATION COPY
-* In CAL the pin current leaves XMNREF for XMNB, which XMNK repeats at 3760 um2 each, so the
-* pair's share of the copy's spread falls from about 1 % to 0.2 %. Their gate line ncal stays off
-* nref outside CAL, where its tens of pF would slow the release; the series chain keeps it at
-* nref's level, so CAL joins the two without sharing charge. The copy settles in 22 to 28 us.
-XMNBW IREF cal_on bw VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ switch, closed in CAL, repeat of MNRW
-XMNB bw ncal bs VSS sky130_fd_pr__nfet_01v8 w=94 l=20 ad=27.26 as=27.26 pd=188.58 ps=188.58 $ with MNBS one W/L 2.35 device of 3760 um2, whose gate is within 1 mV of MNREF's over the corners
-XMNBS bs ncal VSS VSS sky130_fd_pr__nfet_01v8 w=94 l=20 ad=27.26 as=27.26 pd=188.58 ps=188.58 $ series half, the models end at L=20
-XMNCW nref cal_on ncal VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ switch, closed in CAL
-* chain of a few MOhm; LVT, as at ss_cold plain devices leave ncal too loose for the operating point
-XMNCR1 nref VDD cr1 VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMNCR2 cr1 VDD cr2 VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMNCR3 cr2 VDD cr3 VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMNCR4 cr3 VDD cr4 VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMNCR5 cr4 VDD ncal VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* amp B holds XMNK's drain dk at the pin's voltage through the cascode XMNKC, so XMNB and XMNK
-* see the same Vds: at 0.1 V a Vds difference of 1 mV moves the ratio by 0.1 to 0.2 %.
-XMNKW dk cal_on dkw VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ repeat of MNBW
-XMNK dkw ncal dks VSS sky130_fd_pr__nfet_01v8 w=94 l=20 ad=27.26 as=27.26 pd=188.58 ps=188.58 $ repeat of MNB
-XMNKS dks ncal VSS VSS sky130_fd_pr__nfet_01v8 w=94 l=20 ad=27.26 as=27.26 pd=188.58 ps=188.58 $ repeat of MNBS
+* XMNK repeats XMNREF, and amp B holds its drain dk at the pin's voltage through the cascode
+* XMNKC, so the two see the same Vds: at 0.1 V a Vds difference of 10 mV moves the ratio by about 1 %.
+XMNK dk nref VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=8 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ repeat of MNREF
 XMNKC vpk gk dk VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ gm/ID 21 at L=1, tt table: 0.25 uA/um
 * amp B: dk against the pin; gk falls as dk rises
 XMPKAT sbt vab VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ tail, repeat of MPAB
 XMPKAS sb cal_onb sbt VDD sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ switch, open without CAL
-XMPKA1 gk dk sb VDD sky130_fd_pr__pfet_01v8 w=6 l=16 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ 96 um2 for the offset; larger gates on dk and the pin make the CAL loops ring; gm/ID 15
-XMPKA2 db IREF sb VDD sky130_fd_pr__pfet_01v8 w=6 l=16 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ repeat of MPKA1
-XMNKA1 gk db nka1 VSS sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ with MNKA1S W/L 0.025 at low gm/ID, so its mismatch enters the offset reduced; long, against systematic offset
-XMNKA1S nka1 db VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ series half
-XMNKA2 db db nka2 VSS sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ repeat of MNKA1
-XMNKA2S nka2 db VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ repeat of MNKA1S
-XCK gk VSS sky130_fd_pr__cap_mim_m3_1 w=17 l=17 $ 0.6 pF, dominant pole of amp B's loop, below the pole of dk with MPKA1's gate
+XMPKA1 gk dk sb VDD sky130_fd_pr__pfet_01v8 w=2.8 l=8 ad=0.812 as=0.812 pd=6.18 ps=6.18 $ gm/ID 15 at L=8, tt table: 0.035 uA/um
+XMPKA2 db IREF sb VDD sky130_fd_pr__pfet_01v8 w=2.8 l=8 ad=0.812 as=0.812 pd=6.18 ps=6.18 $ gm/ID 15 at L=8, tt table: 0.035 uA/um
+XMNKA1 gk db VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ gm/ID 18 at L=4, tt table: 0.23 uA/um
+XMNKA2 db db VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ gm/ID 18 at L=4, tt table: 0.23 uA/um
+XCK gk VSS sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ 0.2 pF, dominant pole of amp B's loop
 * PMOS mirror, cascoded; the input's gate is taken at its cascode's drain, so both mirror
 * devices sit at the same Vsd whatever the output voltage
-XMPK1 pk1 vpk VDD VDD sky130_fd_pr__pfet_01v8 w=18 l=15 ad=5.22 as=5.22 pd=36.58 ps=36.58 $ with MPK2 and MPK3 one W/L 0.4 device of 810 um2, for matching; gm/ID 7
-XMPK2 pk2 vpk pk1 VDD sky130_fd_pr__pfet_01v8 w=18 l=15 ad=5.22 as=5.22 pd=36.58 ps=36.58 $ series third, the models end at L=20
-XMPK3 pk vpk pk2 VDD sky130_fd_pr__pfet_01v8 w=18 l=15 ad=5.22 as=5.22 pd=36.58 ps=36.58 $ series third
+XMPK pkm vpk VDD VDD sky130_fd_pr__pfet_01v8 w=12.8 l=16 ad=3.712 as=3.712 pd=26.18 ps=26.18 $ with MPKS one W/L 0.4 device of 410 um2, for matching; gm/ID 7, tt table at L=8: 0.31 uA/um
+XMPKS pk vpk pkm VDD sky130_fd_pr__pfet_01v8 w=12.8 l=16 ad=3.712 as=3.712 pd=26.18 ps=26.18 $ series half, the models end at L=20
 XMPKC vpk vpkc pk VDD sky130_fd_pr__pfet_01v8 w=7 l=2 ad=2.03 as=2.03 pd=14.58 ps=14.58 $ gm/ID 15 at L=2, tt table: 0.14 uA/um
-XMPKO1 pko1 vpk VDD VDD sky130_fd_pr__pfet_01v8 w=18 l=15 ad=5.22 as=5.22 pd=36.58 ps=36.58 $ repeat of MPK1
-XMPKO2 pko2 vpk pko1 VDD sky130_fd_pr__pfet_01v8 w=18 l=15 ad=5.22 as=5.22 pd=36.58 ps=36.58 $ repeat of MPK2
-XMPKO3 pko vpk pko2 VDD sky130_fd_pr__pfet_01v8 w=18 l=15 ad=5.22 as=5.22 pd=36.58 ps=36.58 $ repeat of MPK3
+XMPKO pkom vpk VDD VDD sky130_fd_pr__pfet_01v8 w=12.8 l=16 ad=3.712 as=3.712 pd=26.18 ps=26.18 $ repeat of MPK
+XMPKOS pko vpk pkom VDD sky130_fd_pr__pfet_01v8 w=12.8 l=16 ad=3.712 as=3.712 pd=26.18 ps=26.18 $ repeat of MPKS
 XMPKOC iref_cal vpkc pko VDD sky130_fd_pr__pfet_01v8 w=7 l=2 ad=2.03 as=2.03 pd=14.58 ps=14.58 $ repeat of MPKC
 * cascode line: a quarter replica of MPKC above a drop of about 0.35 V, clear of MPK's 0.24 V of Vdsat
 XMNKB skb nref VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=4 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ quarter of MNGP, 0.25 uA

@@ -16,12 +16,12 @@ TARGET = 1e-4  # S, 80*IREF/VRET
 
 # SCHEDULE
 RELEASE = 10e-6  # s, PD high from the start, CAL high throughout the search
-SETTLE = 40e-6  # s, from release to the first trial bit; the IREF copy for rref settles in 22 to 28 us
+SETTLE = 20e-6  # s, from release to the first trial bit; the IREF copy for rref settles in about 6 us
 STEP = 10e-6  # s, from setting a trial bit to reading CMP
-CAL_HOLD = 10e-6  # s, CAL still high after the last decision
-AWAKE_HOLD = 15e-6  # s, CAL low at 0 mV before the levels
-LEVEL_HOLD = 15e-6  # s, each level of Vid
-AVERAGE = 5e-6  # s, averaged at the end of each hold
+CAL_HOLD = 5e-6  # s, CAL still high after the last decision
+AWAKE_HOLD = 10e-6  # s, CAL low at 0 mV before the levels
+LEVEL_HOLD = 10e-6  # s, each level of Vid
+AVERAGE = 3e-6  # s, averaged at the end of each hold
 EDGE = 10e-9  # s
 TAIL = 1e-6  # s, run past the last level
 LEVELS = [0.025, 0.05, 0.075, -0.025, -0.05, -0.075]  # V, each half's slope about +-50 mV

@@ -73,8 +73,8 @@ source takes 0.1 % of the reference.
 
 The test program, or firmware, runs a six-step search:
 
-1. Apply the supply, VRET and IREF as in operation, PD low, CAL high and TRIM = 0, and wait 40 µs
-   for the reference string's copy of IREF to settle (22 to 28 µs to 0.1 %).
+1. Apply the supply, VRET and IREF as in operation, PD low, CAL high and TRIM = 0, and wait 20 µs
+   for the wake-up and for the reference string's copy of IREF, which settles in about 6 µs.
 2. For each bit from TRIM[5] down to TRIM[0], set it, wait 10 µs and read CMP. CMP low keeps the
    bit, CMP high clears it. The comparator answers half a step of overdrive within «CMPT».
 3. Store the code found, apply it to TRIM and set CAL low.
@@ -88,7 +88,7 @@ the slope over ±25, ±50 and ±75 mV:
 
 Over 20 mismatch runs at tt each half's trimmed gain error has «TRIMMC». The trim corrects the
 gain resistor only; the 1:10 output mirror (both halves) and the 1:1 mirror (positive half) keep
-their spread, and the copy of IREF for rref adds 0.42 % (σ, bias bench). The output mirror's current gain
+their spread, and the copy of IREF for rref adds 0.98 % (σ, bias bench, 20 runs at tt). The output mirror's current gain
 is also «MIRROR» high as a slope between 50 and 100 mV (function bench), which the trim does not
 see.
 

@@ -282,17 +282,22 @@ The rows stay on the pending list with these figures.
 
 ## Gain trim
 
-- **The copy of IREF for rref spread by 0.98 % (σ over 20 runs at tt).** The first regulated
-  input held the pin at 0.1 V with a weak-inversion reference device, W·L 160 µm², and its copy
-  of the same size; in weak inversion the current's spread is gm/ID times the threshold's, about
-  0.9 %, and the trimmed gain took it one to one: |mean| + 3σ of 5.2 % and 4.8 % for the two halves
-  against 3 % (trim bench, 20 runs at tt). Tried: the pair in triode at a large overdrive, where
-  the threshold spread matters less, but there the copy's current moves 0.7 to 0.85 % for each
-  millivolt between the two drains, against amp B's 3.4 mV of offset; and a large pair on nref
-  itself, which matched to 0.16 % but stretched bias_wake to 5.6 µs. Fix: in CAL the pin current
-  moves to a 3760 µm² pair of its own, on a gate line that an LVT chain holds at nref's level
-  outside CAL, with amp B's pair and the PMOS mirror enlarged: σ 0.42 % (bias bench, 20 runs at
-  tt), at the cost of 22 to 28 µs of settling after CAL rises, which the search now waits for.
+- **The copy of IREF for rref spreads by 0.98 % (σ over 20 runs at tt), and the trimmed gain
+  with it.** The regulated input holds the pin at 0.1 V with a weak-inversion reference device,
+  W·L 160 µm², and the copy's device is its repeat; in weak inversion the current's spread is
+  gm/ID times the threshold's, about 0.9 %, and the trimmed gain takes it one to one: |mean| + 3σ of
+  5.2 and 4.8 % for the two halves against 3 % (trim bench, 20 runs at tt, whole sign-off run).
+  Tried, in scratch runs: (1) the pair in triode at a large overdrive, where the threshold spread
+  matters less, but there the copy's current moves 0.7 to 0.85 % for each millivolt between the
+  two drains, against amp B's 3.4 mV of offset; (2) in CAL, the pin current moved to a 3760 µm²
+  pair of its own on a gate line ncal that an LVT chain holds at nref's level, with amp B and the
+  PMOS mirror enlarged: σ 0.42 % (bias bench, 20 runs at tt) and |mean| + 3σ of 3.08 and 2.60 %
+  (trim bench, 20 runs at tt), but during a supply ramp the pin ran away through the open CAL
+  switch and the chain then charged ncal from nref for tens of microseconds, so start-up took
+  22.2 µs at ff_hot against the 20 µs of the startup row, with −928 nA of sourcing; (3) the same with
+  a clamp on the pin and a start-up device on ncal: start-up 4.8 to 6.0 µs, but ncal overshot nref
+  at ss_cold and the output sourced −8983 nA during the ramp. None was kept; the weak-inversion
+  input stays, and the mismatch rows are listed.
 - **The loop bench read the force tree's drop as loop error.** V(X) − VRET − Vid reached −1.7 and
   +1.5 mV at code 0 and ±100 mV, against ±1 mV: with the trim the loop holds X against the tap that
   the sense tree selects, and the force tree's drop of up to 2.6 mV at ss_cold lies between that
@@ -312,9 +317,12 @@ The rows stay on the pending list with these figures.
   tt: 6.4 s before, 25 s after, with the same iteration count). The wake, burst, trim and model
   transients now limit their steps to 50 ns instead of 10 or 20 ns; at tt the wake figures moved
   by 2 % or less (wake-up at −100 mV 8.23 against 8.37 µs, peak 2.395 against 2.407). The loop
-  bench's fallback operating points take 1 µs steps instead of 0.1 µs; skipping gmin and source
-  stepping before them (`optran 0 0 0` and `1 0 0`) made the transient operating point fail with
-  "timestep too small".
+  bench, with three operating points a level, took about 25 s a point. Its transient fallback now
+  takes steps of 0.5 µs instead of 0.1 µs over the same 100 µs, and the drift check runs only at
+  the levels without the trim codes. Skipping gmin and source stepping, which always fail here
+  before the fallback, made the fallback stop with "timestep too small" at some levels at tt and
+  ss_cold, and with a supply ramp instead it was slower; the stepping stays. The Miller fault, which reran the loop bench at every corner, is now
+  caught on the dda's own bench (row dda_margin_target).
 - **The output mirror's current gain is 0.3 % high at tt and 0.5 % at ff_hot** (slope between 50
   and 100 mV, function bench), against 0.2 %; the trim does not see it. Tried: vcn with four
   diode units instead of five, which raises the cascode line and brings the gain to +0.16 % at tt
