@@ -372,7 +372,10 @@ names another run.
        held at the pin's voltage, but its weak-inversion pair spreads by about 1 %, which the budget
        did not hold. A larger pair of its own in CAL reached 0.42 % and broke the start-up
        (doc/failures.md, Gain trim); the mismatch rows are listed.
-     - trim bench: «T12»
+     - trim bench: each half within ±0.35 % of 100 µS at every corner after the search
+       (+0.26 / +0.35 % at tt, −0.11 / −0.05 % at ss_cold, −0.14 / −0.04 % at ff_hot); over 20
+       runs at tt |mean| + 3σ 5.26 % and 4.82 % (rows trimmed_gain_mismatch_pos and _neg,
+       listed), with rref's current against the pin's at σ 0.96 %.
    * - 13
      - ss_cold, tree switches at 0.8 V on 1.71 V: transmission gates drop 18 to 25 mV at full
        scale, which moves X from VRET in both polarities and leaves PF and G short of headroom.
@@ -380,7 +383,11 @@ names another run.
      - Force tree of LVT NMOS switches only, 10/0.15 (two fingers), 0.66 kΩ each at ss_cold with
        the source at 0.8 V, six in series; the sense trees take the tap to the dda's VRET input
        and to cmp with no current.
-     - dc bench at codes 28, 0 and 63 at ±100 mV: «T13»
+     - dc bench at codes 28, 0 and 63 at ±100 mV: force tree's drop at most 1.45 / 2.58 /
+       1.07 mV at tt / ss_cold / ff_hot (row trim_force_drop, 5 mV); at ss_cold G at −100 mV
+       0.12 V or more (0.08 V needed), VDD − G at +100 mV 0.21 V or more, NF's Vds 0.46 V and
+       PF's Vsd 0.37 V or more; PF 0.31 V at ff_hot. Loop bench: main loop 56.1° or more at code
+       0 and 51.0° or more at code 63 over ±50 and ±100 mV, least at ff_hot and −100 mV.
    * - 14
      - The bench's IREF source has 100 MΩ beside it; a diode input at 0.49 to 0.65 V loses 0.5 to
        0.65 % of IREF, which the trim passes into the gain one to one.
@@ -388,20 +395,25 @@ names another run.
      - IREF input regulated at about 0.1 V: an amplifier drives the reference device's gate so that
        the pin sits at an eighth of IREF into 990 kΩ; in power-down the device is a diode again.
        The copy for rref is cascoded, with its drain held at the pin's voltage.
-     - trim bench: «T14»
+     - trim bench: IREF pin 0.099 / 0.088 / 0.105 V at tt / ss_cold / ff_hot, so the 100 MΩ
+       takes 0.09 to 0.11 %; rref's current against the pin's −0.13 / −0.13 / −0.14 %.
    * - T1
      - Calibration current with CMP high: the bench's CMP load of 1 MΩ took 2 µA from VDD when a
        marginal last decision left CMP high after the search (ff_hot, 9.1 µA against 8 µA).
      - bench
      - The microcontroller's input is modelled as 2 pF with 100 MΩ of leakage.
-     - trim bench: cal_current «T1» at tt / ss_cold / ff_hot.
+     - trim bench: cal_current 5.3 / 5.0 / 5.9 µA at tt / ss_cold / ff_hot (8 µA).
    * - T2
      - Code change while awake: a binary tree switching four bits at once can open the force path
        for a moment, and CAL switching the comparator and the IREF copy could disturb the main
        path.
      - sourcing hazard
      - None needed.
-     - wake bench at +50 mV, code 28 to 40 and back, CAL on and off: «T2»
+     - wake bench at +50 mV, code 28 to 40 and back, CAL on and off: the output steps by
+       −6.4 % at tt, as Rg goes from 100.0 to 106.9 kΩ, CAL moves it by less than the print's
+       resolution, and the least output is +0.30 to +0.39 nA over the corners (row
+       mode_no_source); CMP 53 nV or less with CAL low and in power-down with CAL high (row
+       cmp_low).
 
 Noted, not faults
 -----------------

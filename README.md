@@ -64,102 +64,128 @@ therefore be present in power-down too.
 
 ## Results
 
-Every figure is from the whole sign-off run of this revision (`signoff run signoff/acarect.toml
---release`, which runs every check of a whole run under the release bars), at
-the three corners tt (1.8 V, 27 °C), ss_cold (ss, 1.71 V, −40 °C) and ff_hot (ff, 1.98 V, 85 °C), with
-rect_core from its extracted layout (capacitance only) and bias, core_support, dda and rret from
-their schematics with estimated wire loads, as each run's cells.spice records. The worst value over
-the corners is given. doc/characteristics.md has every row at every corner.
+Every figure is from the whole sign-off run of this revision (`signoff run signoff/acarect.toml`),
+at the three corners tt (1.8 V, 27 °C), ss_cold (ss, 1.71 V, −40 °C) and ff_hot (ff, 1.98 V, 85 °C),
+with rect_core from its extracted layout (capacitance only) and bias, cmp, core_support, dda, rref
+and rtrim from their schematics with estimated wire loads, as each run's cells.spice records. The
+specification's rows describe the part at the nominal code 28 (100 kΩ at the typical sheet), so
+every bench but the trim bench ties TRIM there. The worst value over the corners is given.
+doc/characteristics.md has every row at every corner.
 
 | row | limit | worst | where |
 |---|---|---|---|
-| nonlinearity, positive half | ≤ 2 %FS | 0.38 %FS | ff_hot |
+| nonlinearity, positive half | ≤ 2 %FS | 0.36 %FS | ff_hot |
 | nonlinearity, negative half | ≤ 2 %FS | 0.23 %FS | ff_hot |
 | slope match | ±1.5 % | −0.09 % | tt |
-| slope match, 20 mismatch runs | ±3 % | +1.58 % | tt |
-| offset, \|mean\| + 3σ of 20 runs | ≤ 6 mV | 3.46 mV | tt |
-| output at +2 mV / −2 mV | ≥ 150 nA | 229 / 234 nA | ss_cold |
+| slope match, 20 mismatch runs | ±3 % | −1.26 % | tt |
+| offset, \|mean\| + 3σ of 20 runs | ≤ 6 mV | 3.57 mV | tt |
+| output at +2 mV / −2 mV | ≥ 150 nA | 228 / 233 nA | ss_cold |
 | full-scale output | 9.5 … 10.5 µA | 10.08 … 10.10 µA | tt |
-| current gain | 9.7 … 10.3 | 10.07 … 10.09 | all |
-| wake-up to 1 % | ≤ 20 µs | 5.9 µs | ff_hot |
-| start-up to 1 % | ≤ 20 µs | 8.3 µs | tt |
-| supply current at 0 / +100 mV | ≤ 120 µA | 44.3 / 46.3 µA | tt |
-| power-down current | ≤ 200 nA | 20.7 nA | ff_hot |
-| phase margin, main loop at +50 / −50 mV | ≥ 50° | 72.6° / 59.3° | ff_hot |
-| phase margin, sensor_p / sensor_n loop | ≥ 50° | 69.3° (ss_cold) / 71.2° (tt) | |
-| model against transistors at ±50 mV | ≤ 2 % | 0.17 % | ff_hot |
-| 1 kHz sine mean (stretch) | 6.3063 … 6.4337 µA | 6.427 µA | tt |
+| current gain | 9.7 … 10.3 | 10.06 … 10.10 | all |
+| wake-up to 1 % | ≤ 20 µs | 5.7 µs | ss_cold |
+| start-up to 1 % | ≤ 20 µs | 8.0 µs | ss_cold |
+| supply current at 0 / +100 mV | ≤ 120 µA | 45.4 / 47.3 µA | tt |
+| power-down current | ≤ 200 nA | 21.0 nA | ff_hot |
+| phase margin, main loop at +50 / −50 mV | ≥ 50° | 64.3° (ss_cold) / 58.0° (ff_hot) | |
+| phase margin, sensor_p / sensor_n loop | ≥ 50° | 68.8° / 70.9° | ss_cold |
+| model against transistors at ±50 mV | ≤ 2 % | 0.12 % | ff_hot |
+| 1 kHz sine mean (stretch) | 6.3063 … 6.4337 µA | 6.428 µA | tt |
 | common-mode sensitivity (stretch) | ≤ 0.5 % | 0.17 % | ff_hot |
-| 100 ms bridge record's charge, model with its release (stretch) | ≤ 2 % | −1.95 % / −10.9 % / +13.0 %, missed at ss_cold and ff_hot | tt / ss_cold / ff_hot |
+| 100 ms bridge record's charge, model with its release, trimmed (stretch) | ≤ 2 % | −1.61 % / −2.31 % / −0.70 %, missed at ss_cold | tt / ss_cold / ff_hot |
 
 The project's own rows, in the same run:
 
 | row | limit | worst | where |
 |---|---|---|---|
-| wake-up to 1 % at −100 mV | ≤ 20 µs | 8.7 µs | ss_cold |
-| wake-up to 1 % at +100 mV / −100 mV (fast rows) | ≤ 10 µs | 5.9 µs / 8.7 µs | ff_hot / ss_cold |
-| peak output after release over its final value | ≤ 1.10 | 2.45, missed | −100 mV, tt |
-| 50 µs burst's charge short of its settled output, +50 / −50 mV | ±2 % | 7.3 % / 7.8 %, missed | ff_hot / ss_cold |
+| trimmed gain, each half, after the search | ±1 % | +0.35 % (−, tt); −0.14 % (+, ff_hot) | |
+| trimmed gain, \|mean\| + 3σ of 20 runs, + / − | ≤ 3 % | 5.26 % / 4.82 %, missed | tt |
+| code found | 1 … 62 | 28 / 13 / 51 | tt / ss_cold / ff_hot |
+| supply in CAL less awake | ≤ 8 µA | 5.9 µA | ff_hot |
+| IREF pin voltage (trim and bias benches) | ≤ 0.15 V | 0.105 V | ff_hot |
+| rref's current against the pin's | ±0.2 % | −0.14 % | ff_hot |
+| gain resistor's step, least and largest | 0.3 … 0.8 % | 0.51 % / 0.64 % | ff_hot / ss_cold |
+| rref's tap against 8·(Rg − r/2), taps within 0.1 V of VRET | ≤ 0.05 % | 0.028 % | ff_hot |
+| force tree's drop at ±100 mV, codes 28, 0, 63 | ≤ 5 mV | 2.58 mV | ss_cold |
+| G at −100 mV, codes 28, 0, 63 | ≥ 0.08 V | 0.12 V | ss_cold |
+| VDD − G at +100 mV, codes 28, 0, 63 | ≥ 0.12 V | 0.21 V | ss_cold |
+| NF's Vds / PF's Vsd at full scale, codes 28, 0, 63 | ≥ 0.35 / 0.25 V | 0.46 / 0.31 V | ss_cold / ff_hot |
+| main-loop phase margin at code 0 / 63, ±50 and ±100 mV | ≥ 50° | 56.1° / 51.0° | ff_hot |
+| output current gain as a slope, 50 to 100 mV | 10 ± 0.2 % | 10.053, missed | ff_hot |
+| comparator offset, \|mean\| + 3σ of 20 runs | ±1.5 mV | 1.21 mV | tt |
+| comparator response to half a step | ≤ 4 µs | 2.43 µs | ff_hot |
+| least output through a code change and CAL on and off, awake | ≥ −10 nA | +0.30 nA | ss_cold |
+| CMP with CAL low, and in power-down with CAL high | ≤ 0.1 V | 53 nV | ff_hot |
+| wake-up to 1 % at −100 mV | ≤ 20 µs | 9.0 µs | ss_cold |
+| wake-up to 1 % at +100 mV / −100 mV (fast rows) | ≤ 10 µs | 5.7 µs / 9.0 µs | ss_cold |
+| peak output after release over its final value | ≤ 1.10 | 2.79, missed | +100 mV, ss_cold |
+| 50 µs burst's charge short of its settled output, +50 / −50 mV | ±2 % | 7.0 % / 8.0 %, missed | ff_hot / ss_cold |
 | least output from release to 5 µs after the next power-down entry | ≥ −10 nA | −163 nA, missed | tt |
-| least output from the supply ramp to settled | ≥ −10 nA | −63 nA, missed | ss_cold |
-| model's burst charge against the transistors' | ±1 % | 0.15 % | ff_hot |
-| current drawn from VRET in power-down | ≤ 20 nA | 0.13 nA | ff_hot |
-| pedestal at Vid = 0 | 0 … 100 nA | 95.6 nA | ff_hot |
-| least output within ±2 mV, each of 20 mismatch runs | ≥ 0 | 23 nA / 5.0 nA | tt / ss_cold |
-| the same, mean − 3σ | ≥ 0 | −3.1 nA / −30.4 nA, missed | tt / ss_cold |
+| least output from the supply ramp to settled | ≥ −10 nA | −215 nA, missed | ff_hot |
+| model's burst charge against the transistors' | ±1 % | 0.10 % | ff_hot |
+| current drawn from VRET in power-down | ≤ 20 nA | 1.4 nA | ff_hot |
+| pedestal at Vid = 0 | 0 … 100 nA | 97.7 nA | ff_hot |
+| least output within ±2 mV, each of 20 mismatch runs | ≥ 0 | 31 nA / 21 nA | tt / ss_cold |
+| the same, mean − 3σ | ≥ 0 | −4.6 nA / −26.9 nA, missed | tt / ss_cold |
 | output at ±2 mV less the least output within ±2 mV | ≥ 150 nA | 168 nA | ss_cold |
-| branch bending, 20 mismatch runs | ≤ 2 %FS | 0.37 %FS / 0.52 %FS | tt / ss_cold |
+| branch bending, 20 mismatch runs | ≤ 2 %FS | 0.39 %FS / 0.55 %FS | tt / ss_cold |
 | sensor_n's follower Vds | ≥ 0.1 V | 0.090 V, missed | ff_hot |
-| main-loop phase margin at ±100 mV and ±5 mV | ≥ 50° | 54.8° | −100 mV, ff_hot |
-| loop error at each AC operating point | ±1 mV | −0.39 mV | ff_hot |
+| main-loop phase margin at ±100 mV and ±5 mV | ≥ 50° | 53.8° | −100 mV, ff_hot |
+| loop error at each AC operating point | ±1 mV | −0.40 mV | ff_hot |
+| the dda alone in unity feedback | ≥ 60° | 69.7° | ff_hot |
+
+With the trim, each half's gain after the search is within 0.35 % of 100 µS at every corner
+(untrimmed, at code 28, it was −9 % at ss_cold and +13 % at ff_hot), and the 100 ms record's charge
+came within 2 % at tt and ff_hot. Trimmed at 27 °C, the gain moves by +2.8 % at −40 °C and −3.0 %
+at 85 °C with the resistor (trim bench at tt). Over mismatch the trim leaves the mirrors' spread
+and adds the spread of the IREF copy that feeds rref (σ 0.96 % in weak inversion at the 0.1 V pin),
+so the mismatch rows miss; doc/failures.md (Gain trim) has the three designs tried.
 
 The same circuit through the kit's own library: `make kitlib` runs benches/kitlib.sp at tt with
 `$PDK_ROOT/sky130A/libs.tech/ngspice/sky130.lib.spice`, as a user's top-level simulation would,
-and prints the full-scale output: 10.34 µA at +100 mV and 10.36 µA at −100 mV (current gain 10.10
+and prints the full-scale output: 10.32 µA at +100 mV and 10.34 µA at −100 mV (current gain 10.09
 and 10.09), against 10.08 and 10.10 µA (current gain 10.08 and 10.07) in the sign-off run at tt.
-The 2.6 % is the resistor: that library's res_high_po reads about 317 Ω/□ against the 325 Ω/□ of
-the combined models that the sign-off uses. The kitlib run takes every block from its schematic,
-rect_core included, with the estimated wire loads of the other blocks.
+The 2.4 % is the resistor: that library's res_high_po reads about 317 Ω/□ against the 325 Ω/□ of
+the combined models that the sign-off uses, which the trim would take out. The kitlib run takes
+every block from its schematic, rect_core included, with the estimated wire loads of the other
+blocks, at code 28.
 
 `signoff run signoff/rect_core.toml` checks the drawn core alone: Magic and KLayout DRC, LVS against
 netlists/rect_core.sp and extraction, and the 1:1 mirror's ratio through the extracted core; it ends
 SIGNOFF PASS, and its planted layout fault is caught.
 
-Not met, and listed in signoff/pending with their best figures; each of these rows names its
-attempt records in doc/attempts/ (out_of_reach in signoff/acarect.toml), and doc/failures.md has
-the rest: the release rows (peak 1.6 to 2.5 times the final value, bursts up to 7.8 % short, five
-attempts); the output's negative dip at power-down release and start-up (down to −163 nA for
-about 1 µs, 27 to 30 fC at tt, five attempts); the pedestal's spread (mean − 3σ −30.4 nA at
-ss_cold and −3.1 nA at tt, three attempts); and sensor_n's follower at ff_hot (0.090 V against
-0.1 V, three attempts). The crossings outside the sign-off corners are in doc/crossings.md (`make
-crossings`); their misses are listed too. The stretch row record_charge gates nothing: its misses
-at ss_cold and ff_hot are mostly the untrimmed gain, which follows the resistor.
+Not met, and listed in signoff/pending with their best figures: the release rows (peak up to 2.8
+times the final value, bursts up to 8.0 % short, five attempts in doc/attempts/); the output's
+negative dip at power-down release (down to −163 nA) and during start-up (down to −215 nA, −63 nA
+before the regulated IREF input, five attempts); the pedestal's spread (mean − 3σ −26.9 nA at
+ss_cold, three attempts); sensor_n's follower at ff_hot (0.090 V against 0.1 V, three attempts);
+the trimmed gain's spread over mismatch (5.26 and 4.82 % against 3 %) and the output mirror's
+current gain (+0.53 % at ff_hot against 0.2 %), each with its attempts in doc/failures.md. The
+crossings outside the sign-off corners (doc/crossings.md, `make crossings`) were last run before
+the trim, and were not rerun with it; that is listed too. The stretch row record_charge gates
+nothing: its miss at ss_cold is the release.
 
-Release runs of this revision, their last lines:
+The last line of the whole acarect run is `SIGNOFF OPEN` when every failure is on the pending
+list, which the clean-clone run of CI checks; the figures above come from a run made before the
+pending list held the new rows, whose last line read SIGNOFF FAIL for that reason alone. It is not
+signed off.
 
-    signoff run signoff/rect_core.toml --release
-    SIGNOFF PASS rect_core: 6 passed; not applicable: lef, rebuilt, goals
-
-    signoff run signoff/acarect.toml --release
-    SIGNOFF OPEN acarect (not signed off): 2 passed; open: spec; not applicable: logic, liberty, arcs, reference, rebuilt, goals
-
-The acarect run is open on the rows above that are listed as missed, each out of reach with its
-attempts; every other row is met, the planted faults are caught and the locked files match. It is
-not signed off.
-
-The model rows come from the model bench (python/acarect/model_bench.py): at each corner it
-simulates the transistor circuit once, fits the Verilog-A model's parameters (doc/datasheet.md
-lists them), including each half's release from a 50 µs burst at +50 mV and at −50 mV, runs the
-model on the same schedule and compares the settled output at ±50 mV and each burst's charge,
-then runs the 100 ms bridge record of tests/cases/ on the model, release included.
+The model rows come from the model bench (python/acarect/model_bench.py): at each corner it runs
+the trim bench's search on the transistors, simulates the transistor circuit once at the code
+found, fits the Verilog-A model's parameters (doc/datasheet.md lists them), including each half's
+release from a 50 µs burst at +50 mV and at −50 mV, runs the model on the same schedule and
+compares the settled output at ±50 mV and each burst's charge, then runs the 100 ms bridge record
+of tests/cases/ on the model, release included.
 
 Planted faults, each a patch in tests/faults/ applied by the sign-off to a copy:
 
 | fault | caught by | figures |
 |---|---|---|
-| Miller nulling resistor of the dda shorted | pm_main_neg | 40.9 … 44.8° over the corners |
-| 1:1 mirror's copy cascode with its gate on VSS instead of vcp (schematic and layout) | sensor_p_ratio | 0.89 … 1.92 % over the corners |
+| Miller nulling resistor of the dda shorted | dda_margin_target (the dda bench) | 50.7 / 48.9 / 52.4° at tt / ss_cold / ff_hot against 60° (scratch run on a patched copy) |
+| 1:1 mirror's copy cascode with its gate on VSS instead of vcp (schematic and layout) | sensor_p_ratio | 0.89 … 1.92 % over the corners (revision before the trim) |
+| TRIM4 and TRIM5 swapped in rref's sense tree | trimmed_gain_pos | code 44 instead of 28 at tt, −8.3 % (scratch run on a patched copy) |
 | PF's n-well tied to VDD instead of X (layout, signoff/rect_core.toml) | lvs | |
+
+The whole run of this revision catches all three faults of signoff/acarect.toml.
 
 ![Transfer and its error at three corners](doc/transfer.png)
 

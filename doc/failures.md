@@ -340,7 +340,8 @@ The rows stay on the pending list with these figures.
   G and then G crosses its gate gap at its small-signal rate (doc/attempts/release_4.md and
   release_5.md). The charge short of an output that switched on at release, which counts the
   overshoot, is 19.5 pC at +100 mV at tt (28 pC before the release repair).
-- **Power-down current 20.7 nA at ff_hot** (0.17 nA at tt). 20.4 nA is the subthreshold leakage of
+- **Power-down current 21.0 nA at ff_hot** (0.24 nA at tt; 20.7 and 0.17 nA before the trim). About
+  20.4 nA is the subthreshold leakage of
   the dda's LVT folding cascodes XMc1 and XMc2, each with Vgs = 0 and the whole supply across it
   (f1 and f2 at VDD from the folding sources, which stay on in power-down for the release; d1 and
   o1 clamped to VSS). Tried (scratch wake runs, schematic with rect_core extracted): standard-Vt
