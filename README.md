@@ -164,10 +164,18 @@ crossings outside the sign-off corners (doc/crossings.md, `make crossings`) were
 the trim, and were not rerun with it; that is listed too. The stretch row record_charge gates
 nothing: its miss at ss_cold is the release.
 
-The last line of the whole acarect run is `SIGNOFF OPEN` when every failure is on the pending
-list, which the clean-clone run of CI checks; the figures above come from a run made before the
-pending list held the new rows, whose last line read SIGNOFF FAIL for that reason alone. It is not
-signed off.
+Last lines of the clean-clone run of `.ci/run` (empty HOME, 25 min 26 s on 8 cores), whose figures
+equal those above:
+
+    signoff run signoff/rect_core.toml
+    SIGNOFF PASS rect_core: 6 passed; not applicable: lef, rebuilt, goals
+
+    signoff run signoff/acarect.toml
+    SIGNOFF OPEN acarect (not signed off): 2 passed; open: spec; not applicable: logic, liberty, arcs, reference, rebuilt, goals
+
+The acarect run is open on the rows listed above as missed; every other row is met, the three
+planted faults are caught and the locked files match. It is not signed off, and no release run
+was made of this revision.
 
 The model rows come from the model bench (python/acarect/model_bench.py): at each corner it runs
 the trim bench's search on the transistors, simulates the transistor circuit once at the code
