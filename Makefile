@@ -3,7 +3,7 @@ PYTHON_EXE ?= /opt/eda/bin/python3
 CONFIG := signoff/acarect.toml
 CORE_CONFIG := signoff/rect_core.toml
 
-.PHONY: typical test setup unit kitlib signoff datasheet cases crossings tables trim-netlists layout layout-plot model curves clean
+.PHONY: typical test setup unit kitlib signoff datasheet cases crossings crossings-trim tables trim-netlists layout layout-plot model curves clean
 
 typical: setup layout
 	signoff sim $(CONFIG) dc --corner tt --samples 0 --out build/typical
@@ -67,11 +67,21 @@ CROSSING_BENCHES := sensor dda bias dc wake startup loop
 CROSSING_RUN = signoff sim $(CROSSINGS) $$0 --corner $$1 --samples 0 --out $(CROSSING_RUNS)/$$0_$$1 \
 	> $(CROSSING_RUNS)/$$0_$$1.log 2>&1; echo "signoff exit status $$?" >> $(CROSSING_RUNS)/$$0_$$1.log
 
-crossings: layout
+crossings: layout crossings-trim
 	rm -rf $(CROSSING_RUNS)
 	mkdir -p $(CROSSING_RUNS)
 	$(PYTHON) python/acarect/crossings.py runs $(CROSSINGS) $(CROSSING_BENCHES) | xargs -P 4 -n 2 sh -c '$(CROSSING_RUN)'
 	$(PYTHON) python/acarect/crossings.py table $(CROSSINGS) $(CROSSING_RUNS) doc/crossings.md $(CROSSING_BENCHES)
+
+# the gain trim's benches at the same corners, in a table of their own
+CROSSING_TRIM_BENCHES := strings cmp bias trim
+
+crossings-trim: CROSSING_RUNS := build/crossings_trim
+crossings-trim: layout
+	rm -rf $(CROSSING_RUNS)
+	mkdir -p $(CROSSING_RUNS)
+	$(PYTHON) python/acarect/crossings.py runs $(CROSSINGS) $(CROSSING_TRIM_BENCHES) | xargs -P 8 -n 2 sh -c '$(CROSSING_RUN)'
+	$(PYTHON) python/acarect/crossings.py table $(CROSSINGS) $(CROSSING_RUNS) doc/crossings_trim.md $(CROSSING_TRIM_BENCHES)
 
 tables:
 	$(PYTHON) python/acarect/gmid.py build

@@ -414,6 +414,14 @@ names another run.
        resolution, and the least output is +0.30 to +0.39 nA over the corners (row
        mode_no_source); CMP 53 nV or less with CAL low and in power-down with CAL high (row
        cmp_low).
+   * - T3
+     - The plan put the range needed at 85.2 to 119.6 kΩ (typical sheet), but with the low
+       resistor corner at −40 °C the gain string must reach about 121.0 kΩ.
+     - trim out of range at one crossing
+     - Not built in this revision: a step of 0.61 kΩ with code 27 at 100 kΩ would cover 83.5 to
+       122.0 kΩ.
+     - `make crossings-trim`: code 63 at ss_cold_rc_low, trimmed gain +0.60 / +0.68 %; codes 1 to
+       51 elsewhere (1 at ss_hot); listed as crossing_trim_range.
 
 Noted, not faults
 -----------------

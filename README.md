@@ -161,7 +161,9 @@ ss_cold, three attempts); sensor_n's follower at ff_hot (0.090 V against 0.1 V, 
 the trimmed gain's spread over mismatch (5.26 and 4.82 % against 3 %) and the output mirror's
 current gain (+0.53 % at ff_hot against 0.2 %), each with its attempts in doc/failures.md. The
 crossings outside the sign-off corners (doc/crossings.md, `make crossings`) were last run before
-the trim, and were not rerun with it; that is listed too. The stretch row record_charge gates
+the trim; the trim's own benches at those corners are in doc/crossings_trim.md (`make
+crossings-trim`), where the search runs out of range at ss_cold_rc_low (code 63, gain still
++0.68 %) and the comparator's switching point sits 3.6 mV high at sf_hot; both are listed. The stretch row record_charge gates
 nothing: its miss at ss_cold is the release.
 
 Last lines of the clean-clone run of `.ci/run` (empty HOME, 25 min 26 s on 8 cores), whose figures
@@ -212,7 +214,7 @@ that failed is on the pending list.
 Each installs the Python packages it needs with pip when one fails to import, and builds the
 layout that the extraction of rect_core reads, so on a fresh clone these two commands are all.
 
-Other targets: `make unit` (pytest only), `make trim-netlists` (netlists/rtrim.sp, rref.sp and their wire loads), `make kitlib` (the whole circuit at tt through the kit's
+Other targets: `make unit` (pytest only), `make crossings-trim` (the trim's benches at the crossing corners, doc/crossings_trim.md), `make trim-netlists` (netlists/rtrim.sp, rref.sp and their wire loads), `make kitlib` (the whole circuit at tt through the kit's
 sky130.lib.spice), `make layout` (build/gds/rect_core.gds), `make signoff`
 (layout and sign-off only), `make layout-plot` (doc/rect_core_layout.png), `make crossings` (the
 crossing corners, doc/crossings.md), `make tables` (the gm/ID tables), `make datasheet`

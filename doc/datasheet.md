@@ -93,7 +93,9 @@ the slope over ±25, ±50 and ±75 mV:
 Rg at the code is read from the strings bench of the same run (the gain string alone, 64 codes,
 steps of 0.58 / 0.64 / 0.51 % of 100 kΩ at tt / ss_cold / ff_hot, every step positive). The rows
 trimmed_gain_pos and trimmed_gain_neg (±1 %), trim_range (code 1 to 62) and cal_current (8 µA) are
-met at every corner.
+met at every corner. At the crossing corners (doc/crossings_trim.md) the trimmed gain stays
+within 0.7 %, but at ss MOS with low resistors at −40 °C the search ends at code 63, the top of
+the range.
 
 Over 20 mismatch runs at tt the search finds codes 25 to 32, and each half's trimmed gain error
 has |mean| + 3σ of 5.26 % (positive half) and 4.82 % (negative half), against the 3 % of the rows

@@ -328,6 +328,16 @@ The rows stay on the pending list with these figures.
   diode units instead of five, which raises the cascode line and brings the gain to +0.16 % at tt
   and +0.22 % at ff_hot, but takes sensor_n's follower at ff_hot from 0.090 to 0.062 V. Not kept.
 
+- **The trim's range ends short at the cold corner with low resistors.** At ss_cold_rc_low the
+  search ends at code 63 (`make crossings-trim`, doc/crossings_trim.md): the gain string needs
+  about 121.0 kΩ at the typical sheet there (the low corner's 0.852 and −3.0 % at −40 °C) and the
+  string reaches 120.3 kΩ. Fix, not built in this revision: a step of 0.61 kΩ with code 27 at
+  100 kΩ covers 83.5 to 122.0 kΩ with more than one step each side.
+- **The comparator's switching point sits 3.6 mV above VRET at sf_hot** (slow NMOS pair, fast PMOS
+  load and second stage), against 0.07 to 0.17 mV at the sign-off corners, so its half-step
+  response run there never switches. Not repaired; the trim bench at sf_hot still lands within
+  0.43 % of 100 µS.
+
 ## Known behaviour, not fixed
 
 - For small inputs G crosses the gate gap at about Vid/(R·C_GX), so the zero crossing is slow. The dc
