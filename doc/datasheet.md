@@ -76,7 +76,8 @@ The test program, or firmware, runs a six-step search:
 1. Apply the supply, VRET and IREF as in operation, PD low, CAL high and TRIM = 0, and wait 20 µs
    for the wake-up and for the reference string's copy of IREF, which settles in about 6 µs.
 2. For each bit from TRIM[5] down to TRIM[0], set it, wait 10 µs and read CMP. CMP low keeps the
-   bit, CMP high clears it. The comparator answers half a step of overdrive within 2.33 to 2.43 µs at the three corners (cmp bench).
+   bit, CMP high clears it. The comparator answers half a step of overdrive within 2.33 to
+   2.43 µs at the three corners (cmp bench).
 3. Store the code found, apply it to TRIM and set CAL low.
 
 The trim bench (`trim` in signoff/acarect.toml, python/acarect/trim_bench.py) plays this search on
@@ -98,17 +99,18 @@ within 0.7 %, but at ss MOS with low resistors at −40 °C the search ends at c
 the range.
 
 Over 20 mismatch runs at tt the search finds codes 25 to 32, and each half's trimmed gain error
-has |mean| + 3σ of 5.26 % (positive half) and 4.82 % (negative half), against the 3 % of the rows
-trimmed_gain_mismatch_pos and trimmed_gain_mismatch_neg, which are listed as not met. The trim corrects the
-gain resistor only; the 1:10 output mirror (both halves) and the 1:1 mirror (positive half) keep
-their spread, and the copy of IREF for rref adds 0.98 % (σ, bias bench, 20 runs at tt). The output mirror's current gain
-is also 0.29 to 0.53 % high (10.029 at ss_cold to 10.053 at ff_hot) as a slope between 50 and 100 mV (function bench), which the trim does not
-see.
+has |mean| + 3σ of 5.26 % (positive half) and 4.82 % (negative half), against the 3 % of the
+rows trimmed_gain_mismatch_pos and trimmed_gain_mismatch_neg, which are listed as not met. The
+trim corrects the gain resistor only; the 1:10 output mirror (both halves) and the 1:1 mirror
+(positive half) keep their spread, and the copy of IREF for rref adds its own, σ 0.96 % (rref's
+current against the pin's over the same runs). The output mirror's current gain is also 0.29 to
+0.53 % high (10.029 at ss_cold to 10.053 at ff_hot) as a slope between 50 and 100 mV (function
+bench), which the trim does not see.
 
-Trimmed at 27 °C and used at another temperature, the gain follows the resistor: at tt, trimmed
-at 27 °C, it moves by +2.80 % (positive half) and +2.78 % (negative half) at −40 °C, and by −3.03 % and
-−3.03 % at 85 °C (trim bench at tt: the code found at 27 °C kept and only the temperature changed,
-tt transistors and passives).
+Trimmed at 27 °C and used at another temperature, the gain follows the resistor: at tt it moves
+by +2.80 % (positive half) and +2.78 % (negative half) at −40 °C, and by −3.03 % and −3.03 % at
+85 °C (trim bench at tt: the code found at 27 °C kept and only the temperature changed, tt
+transistors and passives).
 
 ## Electrical characteristics
 
