@@ -66,6 +66,12 @@ def test_search_control_sets_bits_from_the_msb():
     assert lines.count("resume") == trim.BITS + 1
 
 
+def test_trim_sources_at_a_code():
+    lines = trim.trim_sources(28, 1.8).splitlines()
+    assert lines == ["vtrim5 trim5_src 0 0", "vtrim4 trim4_src 0 1.8", "vtrim3 trim3_src 0 1.8",
+                     "vtrim2 trim2_src 0 1.8", "vtrim1 trim1_src 0 0", "vtrim0 trim0_src 0 0"]
+
+
 def test_code_bits_msb_first():
     assert trim.code_bits(28) == [0, 1, 1, 1, 0, 0]
     assert trim.code_bits(1) == [0, 0, 0, 0, 0, 1]
@@ -116,11 +122,15 @@ def test_gains_from_a_short_run_fail():
         trim.half_gains(time[keep], iout[keep])
 
 
-def test_slope_refuses_nan_and_one_level():
+def test_gains_refuse_nan_and_too_few_levels():
     with pytest.raises(MeasureError):
-        trim.slope([0.025, 0.05], [1e-6, float("nan")])
+        trim.branch_line([0.025, 0.05, 0.075], [1e-6, float("nan"), 3e-6])
     with pytest.raises(MeasureError):
-        trim.slope([0.05, 0.05], [1e-6, 2e-6])
+        trim.branch_line([0.05, 0.05], [1e-6, 2e-6])
+    time, iout = schedule_waveform(1e-4, 1e-4)
+    iout[time > trim.level_start(2)] = float("nan")
+    with pytest.raises(MeasureError):
+        trim.half_gains(time, iout)
 
 
 def test_cal_supply_both_windows():

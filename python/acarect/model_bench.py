@@ -32,15 +32,6 @@ def parameter_lines(env):
                       f".temp {env['temp']}"])
 
 
-def code_sources(env, code):
-    """CAL low and the TRIM pins at a code."""
-    vdd = float(env["vdd"])
-    lines = ["vcal cal_src 0 0"]
-    lines += [f"vtrim{bit} trim{bit}_src 0 {level * vdd:g}"
-              for bit, level in zip(reversed(range(trim.BITS)), trim.code_bits(code))]
-    return "\n".join(lines)
-
-
 def transistor_deck(env, segments, code):
     includes = "\n".join(f".include {path}" for path in top_includes())
     stop = fit.stop_time(segments)
@@ -51,7 +42,8 @@ def transistor_deck(env, segments, code):
 .include {FIXTURE}
 xdut {INSTANCE} {TRANSISTOR_PINS} acarect
 {sources(env, fit.vid_pwl(segments), fit.pd_pwl(segments, float(env['vdd'])))}
-{code_sources(env, code)}
+vcal cal_src 0 0
+{trim.trim_sources(code, float(env['vdd']))}
 
 .control
 save i(vload) i(vsup) i(vretm) v(iref)

@@ -3,10 +3,10 @@ import re
 import sys
 from pathlib import Path
 
-import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 from measure import MeasureError, mean_between  # noqa: E402
+from model_fit import branch_line  # noqa: E402
 
 BITS = 6
 NOMINAL_CODE = 28  # 100 kOhm at the typical sheet
@@ -58,6 +58,12 @@ def code_bits(code):
     if not 0 <= code < 2 ** BITS or int(code) != code:
         raise ValueError(f"code {code} is outside 0..{2 ** BITS - 1}")
     return [(int(code) >> bit) & 1 for bit in reversed(range(BITS))]
+
+
+def trim_sources(code, vdd):
+    """Deck lines of the TRIM pins' sources, vtrim5 .. vtrim0, at a code."""
+    return "\n".join(f"vtrim{bit} trim{bit}_src 0 {level * vdd:g}"
+                     for bit, level in zip(reversed(range(BITS)), code_bits(code)))
 
 
 def vid_points():
@@ -135,17 +141,6 @@ def check_code(code, readings, vdd):
     return found
 
 
-def slope(levels, currents):
-    """Least-squares slope of current against level."""
-    levels, currents = np.asarray(levels, float), np.asarray(currents, float)
-    if len(levels) < 2 or np.ptp(levels) == 0:
-        raise MeasureError("a slope needs two distinct levels")
-    if not np.all(np.isfinite(currents)):
-        raise MeasureError("a level's current is not finite")
-    centred = levels - levels.mean()
-    return float(np.sum(centred * (currents - currents.mean())) / np.sum(centred ** 2))
-
-
 def level_currents(time, iout):
     """Sink current at the end of each level of LEVELS."""
     return [mean_between(time, iout, level_start(index + 1) - AVERAGE, level_start(index + 1))
@@ -157,8 +152,8 @@ def half_gains(time, iout):
     currents = level_currents(time, iout)
     positive = [(level, current) for level, current in zip(LEVELS, currents) if level > 0]
     negative = [(level, current) for level, current in zip(LEVELS, currents) if level < 0]
-    gain_pos = slope(*zip(*positive))
-    gain_neg = -slope(*zip(*negative))
+    gain_pos = branch_line(*zip(*positive))[0]
+    gain_neg = -branch_line(*zip(*negative))[0]
     if gain_pos <= 0 or gain_neg <= 0:
         raise MeasureError(f"a half's slope is not positive: {gain_pos:g}, {gain_neg:g} S")
     return gain_pos, gain_neg
@@ -166,9 +161,8 @@ def half_gains(time, iout):
 
 def cal_supply(time, isup):
     """Supply current in CAL and awake with CAL low, both at 0 mV (A)."""
-    in_cal = mean_between(time, isup, cal_end() - AVERAGE, cal_end())
     awake = mean_between(time, isup, level_start(0) - AVERAGE, level_start(0))
-    return in_cal, awake
+    return in_cal(time, isup), awake
 
 
 def in_cal(time, values):

@@ -9,28 +9,22 @@ import trim  # noqa: E402
 from decks import (FIXTURE, BenchError, columns, environment, print_figures, pwl, spice,  # noqa: E402
                    top_includes)
 from measure import MeasureError  # noqa: E402
+from model_fit import REFERENCE_CURRENT, REFERENCE_SHUNT  # noqa: E402
 
 PINS = "vdd 0 inp inn vret iref pd iout cal cmp trim5 trim4 trim3 trim2 trim1 trim0"
 # the top unit of rref, which carries the string's whole current
 RREF_PROBE = "@r.xdut.xref.xrc63_7.rbody[i]"
 DRIFT_TEMPERATURES = [-40, 85]  # C, after a trim at 27 C
-REFERENCE_CURRENT = 1e-6  # A
-REFERENCE_SHUNT = 100e6  # Ohm, beside the reference source
 
 
-def transistor_deck(env, header, code=None):
+def transistor_deck(env, header, output, code=None):
     """The search when code is None, else the same schedule with the code applied and CAL low."""
     vdd = float(env["vdd"])
     includes = "\n".join(f".include {path}" for path in top_includes())
-    bits = [0] * trim.BITS if code is None else trim.code_bits(code)
-    trim_sources = "\n".join(f"vtrim{bit} trim{bit}_src 0 {level * vdd:g}"
-                             for bit, level in zip(reversed(range(trim.BITS)), bits))
-    cal = pwl(trim.cal_points(vdd)) if code is None else "0"
     if code is None:
-        run = trim.search_control()
+        cal, body = pwl(trim.cal_points(vdd)), "\n".join(trim.search_control())
     else:
-        run = [f"tran 20n {trim.stop_time():.9g} 0 50n"]
-    body = "\n".join(run)
+        cal, body = "0", f"tran 20n {trim.stop_time():.9g} 0 50n"
     return f"""acarect trim bench
 .include {header}
 .include {env['netlist']}
@@ -42,7 +36,7 @@ vcm cm 0 {env['vcm']}
 vid vid 0 {pwl(trim.vid_points())}
 vpd pd_src 0 {pwl(trim.pd_points(vdd))}
 vcal cal_src 0 {cal}
-{trim_sources}
+{trim.trim_sources(code or 0, vdd)}
 
 .control
 save i(vload) i(vsup) i(vretm) v(iref) v(cmp) v(vdd) {RREF_PROBE}
@@ -55,7 +49,7 @@ let vcmp = v(cmp)
 let irref = -{RREF_PROBE}
 set wr_singlescale
 set wr_vecnames
-wrdata trim.dat iout isup iret viref vcmp irref
+wrdata {output} iout isup iret viref vcmp irref
 .endc
 .end
 """
@@ -79,8 +73,7 @@ def mismatch_off(header):
 
 
 def run(env, folder, name, header, code=None):
-    spice(folder, f"{name}.sp", transistor_deck(env, header, code))
-    (folder / "trim.dat").rename(folder / f"{name}.dat")
+    spice(folder, f"{name}.sp", transistor_deck(env, header, f"{name}.dat", code))
     data = columns(folder / f"{name}.dat", ["iout", "isup", "iret", "viref", "vcmp", "irref"])
     return data, (folder / f"{name}.log").read_text(errors="replace")
 
