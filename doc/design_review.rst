@@ -343,6 +343,12 @@ the line names a scratch run.
        ff_hot (row startup, 20 µs), least output −47 / −63 / −48 nA (row startup_no_source,
        listed). Power-down pulses under 2 µs are not
        run.
+   * - RR8
+     - Release at −100 mV from a settled power-down; start-up from a reference rising with the
+       supply.
+     - fails wake_fast_neg at ff_hot; slower start-up
+     - None; the datasheet states the benches' conditions.
+     - No bench runs either case.
 
 Review of the gain trim
 -----------------------

@@ -39,8 +39,8 @@ sensor_p's current returns through a 1:1 mirror into sensor_n, whose shunt drive
 mirror. The quiescent currents of the sensors are removed, and 10·Ib_n is removed about 5 % short
 below the output cascodes, so the output at Vid = 0 is a small positive pedestal (61 to 96 nA over
 the corners). The output still sources briefly at power-down release: down to −163 nA for about
-1 µs in the wake bench, and −63 nA at start-up (rows wake_no_source and startup_no_source, listed
-below).
+1 µs in the wake bench, and −215 nA at start-up with IREF's source on before the ramp (rows
+wake_no_source and startup_no_source, listed below).
 
 At power-down release a one-shot in bias (0.74 to 0.86 µs) joins each slow line (the 1:1
 mirror's and sensor_n's gate lines, the cascode line vcp, the core's and the dda's NMOS bias
@@ -83,7 +83,7 @@ doc/characteristics.md has every row at every corner.
 | full-scale output | 9.5 … 10.5 µA | 10.08 … 10.10 µA | tt |
 | current gain | 9.7 … 10.3 | 10.06 … 10.10 | all |
 | wake-up to 1 % | ≤ 20 µs | 5.7 µs | ss_cold |
-| start-up to 1 % | ≤ 20 µs | 8.0 µs | ss_cold |
+| start-up to 1 % (+100 mV, IREF's source on before the ramp) | ≤ 20 µs | 8.0 µs | ss_cold |
 | supply current at 0 / +100 mV | ≤ 120 µA | 45.4 / 47.3 µA | tt |
 | power-down current | ≤ 200 nA | 21.0 nA | ff_hot |
 | phase margin, main loop at +50 / −50 mV | ≥ 50° | 64.3° (ss_cold) / 58.0° (ff_hot) | |
@@ -115,12 +115,12 @@ The project's own rows, in the same run:
 | comparator response to half a step | ≤ 4 µs | 2.43 µs | ff_hot |
 | least output through a code change and CAL on and off, awake | ≥ −10 nA | +0.30 nA | ss_cold |
 | CMP with CAL low, and in power-down with CAL high | ≤ 0.1 V | 53 nV | ff_hot |
-| wake-up to 1 % at −100 mV | ≤ 20 µs | 9.0 µs | ss_cold |
-| wake-up to 1 % at +100 mV / −100 mV (fast rows) | ≤ 10 µs | 5.7 µs / 9.0 µs | ss_cold |
+| wake-up to 1 % at −100 mV, after a burst and 20 µs of power-down | ≤ 20 µs | 9.0 µs | ss_cold |
+| wake-up to 1 % at +100 mV / −100 mV (fast rows), −100 mV after a burst and 20 µs of power-down; failing at ff_hot from a settled power-down | ≤ 10 µs | 5.7 µs / 9.0 µs | ss_cold |
 | peak output after release over its final value | ≤ 1.10 | 2.79, missed | +100 mV, ss_cold |
 | 50 µs burst's charge short of its settled output, +50 / −50 mV | ±2 % | 7.0 % / 8.0 %, missed | ff_hot / ss_cold |
 | least output from release to 5 µs after the next power-down entry | ≥ −10 nA | −163 nA, missed | tt |
-| least output from the supply ramp to settled | ≥ −10 nA | −215 nA, missed | ff_hot |
+| least output from the supply ramp to settled (IREF's source on before the ramp) | ≥ −10 nA | −215 nA, missed | ff_hot |
 | model's burst charge against the transistors' | ±1 % | 0.10 % | ff_hot |
 | current drawn from VRET in power-down | ≤ 20 nA | 1.4 nA | ff_hot |
 | pedestal at Vid = 0 | 0 … 100 nA | 97.7 nA | ff_hot |
@@ -155,16 +155,18 @@ SIGNOFF PASS, and its planted layout fault is caught.
 
 Not met, and listed in signoff/pending with their best figures: the release rows (peak up to 2.8
 times the final value, bursts up to 8.0 % short, five attempts in doc/attempts/); the output's
-negative dip at power-down release (down to −163 nA) and during start-up (down to −215 nA, −63 nA
-before the regulated IREF input, five attempts); the pedestal's spread (mean − 3σ −26.9 nA at
-ss_cold, three attempts); sensor_n's follower at ff_hot (0.090 V against 0.1 V, three attempts);
-the trimmed gain's spread over mismatch (5.26 and 4.82 % against 3 %) and the output mirror's
-current gain (+0.53 % at ff_hot against 0.2 %), each with its attempts in doc/failures.md. The
-crossings outside the sign-off corners (doc/crossings.md, `make crossings`) were last run before
-the trim; the trim's own benches at those corners are in doc/crossings_trim.md (`make
-crossings-trim`), where the search runs out of range at ss_cold_rc_low (code 63, gain still
-+0.68 %) and the comparator's switching point sits 3.6 mV high at sf_hot; both are listed. The stretch row record_charge gates
-nothing: its miss at ss_cold is the release.
+negative dip at power-down release (down to −163 nA) and during start-up (down to −215 nA with
+IREF's source on before the ramp, −63 nA before the regulated IREF input, five attempts); the
+pedestal's spread (mean − 3σ −26.9 nA at ss_cold, three attempts); sensor_n's follower at ff_hot
+(0.090 V against 0.1 V, three attempts); the trimmed gain's spread over mismatch (5.26 and 4.82 %
+against 3 %) and the output mirror's current gain (+0.53 % at ff_hot against 0.2 %), each with its
+attempts in doc/failures.md; the −100 mV wake-up's 10 µs row wake_fast_neg, failing at ff_hot
+from a settled power-down and at ss_hot and sf_hot (10.59 and 10.08 µs in the crossing runs of the
+revision before the trim). The crossings outside the sign-off corners (doc/crossings.md, `make
+crossings`) were last run before the trim; the trim's own benches at those corners are in
+doc/crossings_trim.md (`make crossings-trim`), where the search runs out of range at ss_cold_rc_low
+(code 63, gain still +0.68 %) and the comparator's switching point sits 3.6 mV high at sf_hot; both
+are listed. The stretch row record_charge gates nothing: its miss at ss_cold is the release.
 
 Last lines of the clean-clone run of `.ci/run` (empty HOME, 25 min 26 s on 8 cores), whose figures
 equal those above:

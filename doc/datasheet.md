@@ -200,28 +200,36 @@ and the lines then slew on their own currents.
 
 After release the output stays near zero for about 2 to 3 µs while the dda comes up and its
 output G crosses the gap between the followers' thresholds, then overshoots and settles. Figures
-from the wake bench (releases at +100 mV and −100 mV after 20 µs of power-down, and at +100 mV
-after 2 µs):
+from the wake bench: releases at +100 mV after 20 µs of power-down and after 2 µs, and at −100 mV
+after 80 µs awake (+100 mV, then 0 mV) and 20 µs of power-down:
 
 | quantity | tt | ss_cold | ff_hot | limit |
 |---|---|---|---|---|
 | wake-up to 1 %, +100 mV (20 µs / 2 µs off) | 4.6 / 4.0 µs | 5.7 / 5.0 µs | 5.4 / 4.6 µs | ≤ 20 µs; ≤ 10 µs (project row) |
-| wake-up to 1 %, −100 mV | 8.6 µs | 9.0 µs | 7.6 µs | ≤ 20 µs; ≤ 10 µs (project rows) |
-| start-up from a 5 µs supply ramp to 1 % | 6.0 µs | 8.0 µs | 5.3 µs | ≤ 20 µs |
+| wake-up to 1 %, −100 mV, after 80 µs awake and 20 µs off | 8.6 µs | 9.0 µs | 7.6 µs | ≤ 20 µs; ≤ 10 µs (project rows) |
+| start-up from a 5 µs supply ramp to 1 %, +100 mV, IREF's 1 µA applied before the ramp | 6.0 µs | 8.0 µs | 5.3 µs | ≤ 20 µs |
 | peak over final, +100 / −100 / +100 mV after 2 µs | 2.04 / 2.47 / 1.61 | 2.79 / 2.15 / 2.25 | 1.91 / 2.23 / 1.90 | ≤ 1.10 (project row, missed) |
 | least output from release to 5 µs after the next power-down entry | −163 nA | −145 nA | −139 nA | ≥ −10 nA (project row, missed) |
 | least output during start-up | −199 nA | −213 nA | −215 nA | ≥ −10 nA (project row, missed) |
 | charge short of an output that switched on at release, 40 µs, +100 / −100 / +100 mV after 2 µs | 15.7 / 8.2 / 17.4 pC | 5.0 / 13.2 / 9.9 pC | 31.4 / 0.4 / 19.1 pC | |
 | supply current at 0 / +100 mV | 45.4 / 47.3 µA | | | ≤ 120 µA at tt |
 
+The −100 mV wake-up depends on how long the block was in power-down. At ff_hot it grows with that
+length, and from a settled power-down it fails the project's 10 µs row wake_fast_neg, while meeting
+the specification's 20 µs.
+
+The start-up figures and the least output during start-up are for an ideal 1 µA source on IREF
+that is present before the supply rises, which holds the unpowered pin far above VDD. A reference
+that rises with the supply starts the block more slowly.
+
 The output sources about 0.44 µs after release, while the pulse is still high: the 10·Ib_n
 removal, on the boosted ibp line, is up before the output units, whose gate line yn is still
 below its level, so it lifts o1, and when the cascode line vcn arrives the reversed output
 cascodes pass the difference to IOUT; below −10 nA for about 1.2 µs, 27 to 30 fC at tt (a scratch
-run with the internal nodes saved, revision before the trim). During start-up the output sources
-more than before the regulated IREF input (−47 to −63 nA then); that was not traced further. The
-supply current awake is 1.0 µA above the revision before the trim at tt, the regulated IREF input's
-amplifier.
+run with the internal nodes saved, revision before the trim). During start-up with that ideal
+source on IREF the output sources more than before the regulated IREF input (−47 to −63 nA then);
+that was not traced further. The supply current awake is 1.0 µA above the revision before the trim
+at tt, the regulated IREF input's amplifier.
 
 ![Output after power-down release at three corners](wake.png)
 
@@ -343,11 +351,13 @@ of 0 to 2·|Vos| in |Vid|, depending on the polarity.
 
 **Bursts.** Hold PD high between conversions: the block then draws 21 nA or less from VDD, and
 the IREF pin keeps its 1 µA, which times the next release. After PD falls the output settles to
-1 % within 5.7 µs with a positive input and 9.0 µs with a negative one at the worst corner, and
-overshoots to about 2.8 times its final value on the way. Counting the integrator's charge from
-release to PD rising includes the release: a 50 µs burst at ±50 mV then reads between 0.1 %
-and 8.0 % low, depending on corner and polarity, and differently for each half. Starting the count 10 µs after
-release and stopping when PD rises leaves only the settled transfer. A 70 µs burst every 500 µs
+1 % within 5.7 µs with a positive input and within the specification's 20 µs with a negative one,
+and above 10 µs at ff_hot after a long power-down. On the way it overshoots to about 2.8 times its
+final value. Counting the integrator's charge from release to PD rising includes the release: a
+50 µs burst at ±50 mV then reads between 0.1 % and 8.0 % low, depending on corner and polarity,
+and differently for each half. Starting the count 10 µs after release and stopping when PD rises
+leaves only the settled transfer, except with a negative input at ff_hot after a long power-down,
+which is not yet within 1 % 10 µs after release. A 70 µs burst every 500 µs
 draws about 45 µA × 14 % ≈ 6.4 µA from VDD on average, plus the 1 µA of IREF at all times and
 21 nA or less in power-down: about 7.4 µA in all. CAL must stay low in operation: it adds 5.0 to
 5.9 µA.

@@ -216,6 +216,18 @@ The rows stay on the pending list with these figures.
   (28 fC) in the start-up bench at ss_cold. Fix: the pending list, README and datasheet give the
   duration and charge; the rows' figures (the least output) were right.
 
+- **The documents gave the wake and start-up benches' figures as if they held for every
+  sequence.** The −100 mV wake-up was stated as met within 10 µs, but the wake bench releases at
+  −100 mV only after 80 µs awake and 20 µs of power-down; the negative half's wake-up grows with
+  the length of the power-down at ff_hot, and from a settled power-down it fails wake_fast_neg
+  there. The start-up figures come from a bench whose ideal 1 µA IREF source is on before the
+  ramp and, with nothing else to take it while VDD = 0, holds the unpowered pin far above VDD
+  through its 100 MΩ; a reference that rises with the supply starts the block more slowly, and the
+  reference's source, not the TRIM inputs', makes the difference (scratch runs at tt). Fix: the
+  datasheet, README and pending list state each figure's sequence and source, and write the
+  settled-power-down release at ff_hot as failing wake_fast_neg. Neither case has a bench yet, so
+  the documents give no figure for them.
+
 - **The sensor bench held G and X both at VRET,** so PF sat at Vsg = 0 with about 0.42 V across
   it and leaked about 71 nA into xb at ff_hot, where the loop holds it at a few nA; sensor_n then
   carried about 0.17 µA at the bench's zero point and its follower read 0.117 V at ff_hot where
