@@ -355,10 +355,9 @@ the IREF pin keeps its 1 µA, which times the next release. After PD falls the o
 and above 10 µs at ff_hot after a long power-down. On the way it overshoots to about 2.8 times its
 final value. Counting the integrator's charge from release to PD rising includes the release: a
 50 µs burst at ±50 mV then reads between 0.1 % and 8.0 % low, depending on corner and polarity,
-and differently for each half. Starting the count 10 µs after release and stopping when PD rises
-leaves only the settled transfer, except with a negative input at ff_hot after a long power-down,
-which is not yet within 1 % 10 µs after release. A 70 µs burst every 500 µs
-draws about 45 µA × 14 % ≈ 6.4 µA from VDD on average, plus the 1 µA of IREF at all times and
+and differently for each half. Starting the count 10 µs after release (later for that negative
+case at ff_hot) and stopping when PD rises leaves only the settled transfer. A 70 µs burst every
+500 µs draws about 45 µA × 14 % ≈ 6.4 µA from VDD on average, plus the 1 µA of IREF at all times and
 21 nA or less in power-down: about 7.4 µA in all. CAL must stay low in operation: it adds 5.0 to
 5.9 µA.
 
